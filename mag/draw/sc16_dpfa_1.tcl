@@ -1,0 +1,417 @@
+# sc16_dpfa_1 layout, written to mag/sc16_dpfa_1.mag
+#
+# Run from mag/ with Magic (make draw). The cell is mirror-symmetric about
+# its vertical centre line: the left half holds the true-rail side of each
+# pair and the right half its mirror image. All nfets sit in one row at the
+# bottom and all pfets in one row at the top. Gate inputs run on li1 lines
+# in the channel between the rows, reached by poly stubs; internal nodes run
+# on met2 lines, reached by met1 stubs.
+
+source ../tech/magic/draw.tcl
+source ../tech/magic/place.tcl
+
+set cell sc16_dpfa_1
+set sites 40
+set cell_width [expr {$sites * 0.46}]
+set height 5.44
+set axis [expr {$cell_width / 2.0}]
+
+# rows
+set nfet_bottom 0.40
+set pfet_bottom 4.20
+
+set nfet_row {
+    {0.65 scnmos {{d cm c} {g A_T} {d dco_t c} {g A_F} {d cx1 c} {g B_T} {d cc1 c} {g B_F} {d cm c}}}
+    {0.65 scnmos {{d cx1 c} {g A_T} {d dco_t c}}}
+    {0.65 scnmos {{d cc1 c} {g CI_T} {d cfoot_t n} {g EC} {d VGND c} {g ES} {d sfoot_t n}
+                  {g CI_T} {d sc1 c} {g B_F} {d sp1 c} {g A_F} {d ds_t c} {g A_T}
+                  {d sp0 c} {g B_T} {d sc1 c}}}
+    {0.42 scnmos {{d S_T c} {g ds_t} {d VGND c} {g dco_t} {d CO_T c}}}
+}
+
+# The precharge pfets sit over the feet, so each evaluate input is one poly
+# column, and the inverter pfets over the inverter nfets.
+set pfet_row {
+    {0.84 scpmoshvt {{d dco_t c} {g CO_T 1.0} {d VPWR c} {g S_T 1.0} {d ds_t c}}}
+    {0.42 scpmos {{d dco_t c} {g EC} {d VPWR c} {g ES} {d ds_t c}}}
+    {1.00 scpmos {{d S_T c} {g ds_t} {d VPWR c} {g dco_t} {d CO_T c}}}
+}
+set pfet_start 0.265
+set pfet_gaps {0.62 2.67}
+
+# contact of the keeper gates, clear of the pfet diffusion
+set keeper_contact_y 3.88
+
+# channel levels, on the pin grid
+proc level {k} {
+    return [expr {1.53 + 0.34 * $k}]
+}
+
+# li1 lines of the gate inputs and met2 lines of the internal nodes; the
+# rails of a pair share a level where their lines do not cross the axis
+array set input_level {
+    A_T 0  A_F 1  B_T 2  B_F 3  EC 4  ES 5  CI_T 6  CI_F 6
+}
+array set node_level {
+    cm 1.19
+    cx1 1.53  cx0 1.53
+    cc1 1.87  cc0 1.87  sc1 1.87  sc0 1.87
+    dco_t 2.21  dco_f 2.21
+    ds_t 2.89  ds_f 2.89
+    sp0 3.23  sp1 3.57
+    CO_T 4.25  CO_F 4.25
+    S_T 4.59  S_F 4.59
+}
+
+# the false-rail name of every net on the right half
+proc mirror_name {name} {
+    array set swap {
+        A_T A_F A_F A_T B_T B_F B_F B_T CI_T CI_F CI_F CI_T
+        CO_T CO_F CO_F CO_T S_T S_F S_F S_T
+        dco_t dco_f dco_f dco_t ds_t ds_f ds_f ds_t
+        cx1 cx0 cx0 cx1 cc1 cc0 cc0 cc1 sc1 sc0 sc0 sc1
+        cfoot_t cfoot_f cfoot_f cfoot_t sfoot_t sfoot_f sfoot_f sfoot_t
+    }
+    if {[info exists swap($name)]} {
+        return $swap($name)
+    }
+    return $name
+}
+
+# both halves of a placed row: {KIND NET X SIDE ITEM}, X the centre in the cell
+proc both_halves {placed} {
+    global axis
+    set result {}
+    foreach item $placed {
+        set name [lindex $item 1]
+        set centre [lindex $item 5]
+        lappend result [list [lindex $item 0] $name [expr {$axis - $centre}] left $item]
+        if {$centre > 1e-9} {
+            lappend result [list [lindex $item 0] [mirror_name $name] \
+                [expr {$axis + $centre}] right $item]
+        }
+    }
+    return $result
+}
+
+set nfet_placed [place::layout $nfet_row 0.0 1]
+set pfet_placed [place::layout $pfet_row $pfet_start 0 $pfet_gaps]
+set nfet_points [both_halves $nfet_placed]
+set pfet_points [both_halves $pfet_placed]
+
+snap internal
+tech unlock *
+cellname rename (UNNAMED) $cell
+set draw::axis $axis
+set draw::mirror 1
+
+# rails, li1 under met1, an mcon on every site
+foreach {net y} {VGND 0.0 VPWR 5.44} {
+    draw::rect metal1 0 [expr {$y - 0.325}] $axis [expr {$y + 0.325}]
+    draw::rect locali 0 [expr {$y - 0.085}] $axis [expr {$y + 0.085}]
+    for {set i 0} {$i < $sites} {incr i} {
+        set x [expr {0.23 + 0.46 * $i}]
+        if {$x < $axis} {
+            draw::cbox viali $x $y 0.17 0.17
+        }
+    }
+}
+
+# wells
+draw::rect nwell -0.19 2.72 $axis [expr {$height + 0.19}]
+draw::rect pwell 0 -0.085 $axis 2.40
+
+# node contacts stay clear of the li1 under the VPWR rail
+proc contact_top {net top} {
+    if {$net ne "VPWR" && $top > 5.105} {
+        return 5.105
+    }
+    return $top
+}
+
+# diffusion, gates and contacts of one row
+proc draw_row {placed bottom diffusion contact rail_net rail_y} {
+    global axis
+    foreach item $placed {
+        set kind [lindex $item 0]
+        if {$kind eq "d"} {
+            lassign $item kind net option d1 d2 centre width
+            set top [expr {$bottom + $width}]
+            draw::rect $diffusion [expr {$axis - $d2}] $bottom [expr {$axis - $d1}] $top
+            if {$option eq "c"} {
+                draw::dcont $contact [expr {$axis - $centre}] \
+                    [expr {$bottom + 0.06}] [contact_top $net [expr {$top - 0.06}]]
+                if {$net eq $rail_net} {
+                    set x [expr {$axis - $centre}]
+                    draw::rect locali [expr {$x - 0.085}] [expr {min($rail_y, $bottom)}] \
+                        [expr {$x + 0.085}] [expr {max($rail_y, $top)}]
+                }
+            }
+        } else {
+            lassign $item kind net length d1 d2 centre width device
+            draw::rect $device [expr {$axis - $d2}] $bottom [expr {$axis - $d1}] \
+                [expr {$bottom + $width}]
+        }
+    }
+}
+
+draw_row $nfet_placed $nfet_bottom ndiff ndiffc VGND 0.0
+draw_row $pfet_placed $pfet_bottom pdiff pdiffc VPWR 5.44
+
+# Routing is drawn once over the whole cell, because the two rails of an
+# input pair need lines on different levels.
+set draw::mirror 0
+
+# li1 pad, mcon, met1 and via1 up to a met2 line at y_line
+proc node_stack {x y_from y_line} {
+    draw::cbox viali $x $y_from 0.17 0.17
+    set low [expr {$y_from < $y_line ? $y_from - 0.145 : $y_line - 0.16}]
+    set high [expr {$y_from < $y_line ? $y_line + 0.16 : $y_from + 0.145}]
+    if {abs($y_from - $y_line) < 1e-6} {
+        set low [expr {$y_line - 0.16}]
+        set high [expr {$y_line + 0.16}]
+    }
+    draw::rect metal1 [expr {$x - 0.13}] $low [expr {$x + 0.13}] $high
+    draw::cbox via1 $x $y_line 0.26 0.26
+    draw::cbox metal2 $x $y_line 0.32 0.26
+}
+
+set input_pads {}
+set node_vias {}
+
+proc pfet_width_at {x} {
+    global pfet_points
+    foreach point $pfet_points {
+        lassign $point kind net other_x side item
+        if {$kind eq "g" && abs($other_x - $x) < 1e-6} {
+            return [lindex $item 6]
+        }
+    }
+    error "no pfet gate at $x"
+}
+
+# gate columns, joined where a pfet sits over an nfet of the same signal
+set columns {}
+foreach point $nfet_points {
+    lassign $point kind net x side item
+    if {$kind eq "g"} {
+        lappend columns [list $net $x n [lindex $item 6] [lindex $item 2]]
+    }
+}
+foreach point $pfet_points {
+    lassign $point kind net x side item
+    if {$kind ne "g"} continue
+    set joined -1
+    set index 0
+    foreach column $columns {
+        lassign $column other other_x
+        if {$other eq $net && abs($other_x - $x) < 1e-6} {
+            set joined $index
+        }
+        incr index
+    }
+    if {$joined >= 0} {
+        lset columns $joined 2 np
+    } else {
+        lappend columns [list $net $x p [lindex $item 6] [lindex $item 2]]
+    }
+}
+
+# poly of a column from y1 to y2, leaving out the gates over diffusion
+proc column_poly {x half y1 y2 gaps} {
+    set from $y1
+    foreach gap [lsort -real -index 0 $gaps] {
+        lassign $gap low high
+        if {$low > $from && $low < $y2} {
+            draw::rect poly [expr {$x - $half}] $from [expr {$x + $half}] $low
+        }
+        set from [expr {max($from, $high)}]
+    }
+    if {$from < $y2} {
+        draw::rect poly [expr {$x - $half}] $from [expr {$x + $half}] $y2
+    }
+}
+
+set nfet_poly_bottom [expr {$nfet_bottom - 0.13}]
+foreach column $columns {
+    lassign $column net x rows width length
+    set pfet_poly_top [expr {$pfet_bottom + $width + 0.13}]
+    switch -- $rows {
+        n {
+            set y1 $nfet_poly_bottom
+            set y2 [expr {$nfet_bottom + $width + 0.13}]
+            set gaps [list [list $nfet_bottom [expr {$nfet_bottom + $width}]]]
+        }
+        p {
+            # a keeper's endcap reaches down to its contact, to leave no notch
+            set y1 [expr {$pfet_bottom - 0.13}]
+            if {$length > 0.15} {
+                set y1 [expr {$keeper_contact_y + 0.165}]
+            }
+            set y2 $pfet_poly_top
+            set gaps [list [list $pfet_bottom [expr {$pfet_bottom + $width}]]]
+        }
+        np {
+            # nfet width from the nfet row, pfet width from the pfet row
+            set pfet_width [pfet_width_at $x]
+            set y1 $nfet_poly_bottom
+            set y2 [expr {$pfet_bottom + $pfet_width + 0.13}]
+            set gaps [list [list $nfet_bottom [expr {$nfet_bottom + $width}]] \
+                [list $pfet_bottom [expr {$pfet_bottom + $pfet_width}]]]
+        }
+    }
+
+    # the long keeper gates keep their endcaps and drop a thin stem
+    if {$length > 0.15} {
+        column_poly $x [expr {$length / 2.0}] $y1 $y2 $gaps
+    }
+
+    if {[info exists input_level($net)]} {
+        set y [level $input_level($net)]
+        lappend input_pads [list $net $x $y]
+        set y1 [expr {min($y1, $y)}]
+        set y2 [expr {max($y2, $y)}]
+        column_poly $x 0.075 $y1 $y2 $gaps
+        draw::pcont $x $y
+    } elseif {$rows eq "p"} {
+        # keeper gate: contact under the row, met1 up to its line
+        set y $keeper_contact_y
+        column_poly $x 0.075 $y $y2 $gaps
+        draw::pcont $x $y
+        node_stack $x $y $node_level($net)
+        lappend node_vias [list $net $x]
+    } else {
+        # inverter gate: contact on the column, stack beside it over the
+        # shared supply contact of the two inverters
+        set y $node_level($net)
+        column_poly $x 0.075 $y1 $y2 $gaps
+        draw::pcont $x $y
+        set side [expr {$x < $axis ? 1 : -1}]
+        set stack_x [expr {$x + $side * 0.23 * ($net eq "dco_t" || $net eq "dco_f" ? 1 : -1)}]
+        draw::hwire locali $x $stack_x $y
+        node_stack $stack_x $y $y
+        lappend node_vias [list $net $stack_x]
+    }
+}
+
+# internal nodes at the diffusion contacts
+proc region_stacks {points bottom row} {
+    global node_level node_vias
+    foreach point $points {
+        lassign $point kind net x side item
+        if {$kind ne "d" || [lindex $item 2] ne "c"} continue
+        if {![info exists node_level($net)]} continue
+        set width [lindex $item 6]
+        set rows [draw::contact_rows [expr {$bottom + 0.06}] \
+            [contact_top $net [expr {$bottom + $width - 0.06}]]]
+        set y [expr {$row eq "n" ? [lindex $rows end] : [lindex $rows 0]}]
+        node_stack $x $y $node_level($net)
+        lappend node_vias [list $net $x]
+    }
+}
+region_stacks $nfet_points $nfet_bottom n
+region_stacks $pfet_points $pfet_bottom p
+
+# input lines on li1
+foreach net [lsort [array names input_level]] {
+    set xs {}
+    foreach pad $input_pads {
+        if {[lindex $pad 0] eq $net} {lappend xs [lindex $pad 1]}
+    }
+    if {[llength $xs] < 2} continue
+    set xs [lsort -real $xs]
+    draw::hwire locali [lindex $xs 0] [lindex $xs end] [level $input_level($net)]
+}
+
+# node lines on met2; sp1 is drawn as long as sp0 so both carry the same wire
+array set extent {}
+foreach via $node_vias {
+    lassign $via net x
+    if {![info exists extent($net)]} {
+        set extent($net) [list $x $x]
+    }
+    lassign $extent($net) low high
+    set extent($net) [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
+}
+set extent(sp1) $extent(sp0)
+foreach net [lsort [array names extent]] {
+    lassign $extent($net) low high
+    if {$high - $low < 1e-6} {
+        puts "warning: $net has a single connection"
+        continue
+    }
+    draw::hwire metal2 $low $high $node_level($net) 0.14
+}
+
+# pins on li1, centred on the 0.46 x 0.34 grid
+set port_index 0
+set port_order {A_T A_F B_T B_F CI_T CI_F EC ES CO_T CO_F S_T S_F VGND VNB VPB VPWR}
+proc index_of {net} {
+    global port_order
+    return [expr {[lsearch $port_order $net] + 1}]
+}
+proc grid_pin {net layer x y class use} {
+    draw::pin $net [index_of $net] $layer [expr {$x - 0.085}] [expr {$y - 0.085}] \
+        [expr {$x + 0.085}] [expr {$y + 0.085}] $class $use
+}
+
+# inputs on their lines, at the grid point nearest the line's middle
+foreach net {A_T A_F B_T B_F CI_T CI_F EC ES} {
+    set xs {}
+    foreach pad $input_pads {
+        if {[lindex $pad 0] eq $net} {lappend xs [lindex $pad 1]}
+    }
+    set xs [lsort -real $xs]
+    set middle [expr {([lindex $xs 0] + [lindex $xs end]) / 2.0}]
+    set x [expr {0.23 + 0.46 * round(($middle - 0.23) / 0.46)}]
+    if {$x < [lindex $xs 0] - 0.08 || $x > [lindex $xs end] + 0.08} {
+        error "no grid point on the $net line"
+    }
+    grid_pin $net locali $x [level $input_level($net)] input signal
+}
+
+# outputs: CO on a stub from the nfet drain to the cell edge, S on a stub
+# from its met1 riser into the channel
+set inverter_drain [expr {$axis - [lindex [lsearch -inline -index 1 $nfet_placed CO_T] 5]}]
+set sum_drain [expr {$axis - [lindex [lsearch -inline -index 1 $nfet_placed S_T] 5]}]
+foreach {net x_drain x_pin y_pin} [list \
+        CO_T $inverter_drain 0.23 0.51 \
+        CO_F [expr {$cell_width - $inverter_drain}] [expr {$cell_width - 0.23}] 0.51 \
+        S_T $sum_drain 1.61 1.19 \
+        S_F [expr {$cell_width - $sum_drain}] [expr {$cell_width - 1.61}] 1.19] {
+    draw::hwire locali $x_drain $x_pin $y_pin
+    if {$y_pin > 1.0} {
+        draw::cbox viali $x_drain $y_pin 0.17 0.17
+    }
+    grid_pin $net locali $x_pin $y_pin output signal
+}
+
+# supplies
+draw::pin VGND [index_of VGND] metal1 0 -0.325 $cell_width 0.325 inout ground
+draw::pin VPWR [index_of VPWR] metal1 0 5.115 $cell_width 5.765 inout power
+draw::pin VNB [index_of VNB] pwell 0.145 -0.085 0.315 0.085 inout ground
+draw::pin VPB [index_of VPB] nwell 0.145 5.355 0.315 5.525 inout power
+
+# implants reach the cell edges so that neighbours abut cleanly
+property FIXED_BBOX "0 0 [draw::internal $cell_width] [draw::internal $height]"
+property LEFclass CORE
+property LEFsite sc16site
+property LEFsymmetry "X Y"
+property generator "mag/draw/sc16_dpfa_1.tcl"
+
+select top cell
+save $cell
+
+# Magic keeps mask hints as geometry and writes an empty value for a hint
+# set by the property command, so the two lines are written into the file.
+set hints [dict create \
+    MASKHINTS_NSDM "0 0 [draw::internal $cell_width] [draw::internal 1.175]" \
+    MASKHINTS_PSDM "0 [draw::internal 4.105] [draw::internal $cell_width] [draw::internal $height]"]
+set channel [open $cell.mag r]
+set text [read $channel]
+close $channel
+set text [string map [list "<< end >>" \
+    "string MASKHINTS_NSDM [dict get $hints MASKHINTS_NSDM]\nstring MASKHINTS_PSDM [dict get $hints MASKHINTS_PSDM]\n<< end >>"] $text]
+set channel [open $cell.mag w]
+puts -nonewline $channel $text
+close $channel
