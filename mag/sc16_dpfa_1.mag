@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797708463
+timestamp 1797708667
 << checkpaint >>
 rect -1260 2386 4940 2413
 rect -1298 -716 4978 2386
@@ -505,21 +505,21 @@ rect 205 595 259 611
 rect 205 561 215 595
 rect 249 561 259 595
 rect 205 545 259 561
+rect 693 595 747 611
+rect 693 561 703 595
+rect 737 561 747 595
+rect 693 545 747 561
 rect 109 459 163 475
 rect 109 425 119 459
 rect 153 425 163 459
 rect 109 409 163 425
 rect 121 164 151 409
 rect 217 164 247 545
-rect 693 527 747 543
-rect 693 493 703 527
-rect 737 493 747 527
-rect 693 477 747 493
-rect 405 459 459 475
-rect 405 425 415 459
-rect 449 425 459 459
-rect 405 409 459 425
-rect 417 210 447 409
+rect 405 527 459 543
+rect 405 493 415 527
+rect 449 493 459 527
+rect 405 477 459 493
+rect 417 210 447 477
 rect 597 391 651 407
 rect 597 357 607 391
 rect 641 357 651 391
@@ -530,7 +530,7 @@ rect 545 289 555 323
 rect 501 273 555 289
 rect 513 210 543 273
 rect 609 210 639 341
-rect 705 210 735 477
+rect 705 210 735 545
 rect 801 210 831 681
 rect 897 679 927 840
 rect 885 663 939 679
@@ -538,7 +538,7 @@ rect 885 629 895 663
 rect 929 629 939 663
 rect 885 613 939 629
 rect 897 210 927 613
-rect 993 611 1023 840
+rect 993 475 1023 840
 rect 1263 809 1463 840
 rect 1529 809 1729 840
 rect 1951 809 2151 840
@@ -567,31 +567,31 @@ rect 2549 731 2603 747
 rect 2549 697 2559 731
 rect 2593 697 2603 731
 rect 2549 681 2603 697
-rect 981 595 1035 611
-rect 981 561 991 595
-rect 1025 561 1035 595
-rect 981 545 1035 561
-rect 993 210 1023 545
+rect 981 459 1035 475
+rect 981 425 991 459
+rect 1025 425 1035 459
+rect 981 409 1035 425
+rect 993 210 1023 409
 rect 1089 210 1119 681
-rect 1477 527 1531 543
-rect 1477 493 1487 527
-rect 1521 493 1531 527
-rect 1477 477 1531 493
-rect 2053 527 2107 543
-rect 2053 493 2063 527
-rect 2097 493 2107 527
-rect 2053 477 2107 493
+rect 1477 595 1531 611
+rect 1477 561 1487 595
+rect 1521 561 1531 595
+rect 1477 545 1531 561
+rect 2053 595 2107 611
+rect 2053 561 2063 595
+rect 2097 561 2107 595
+rect 2053 545 2107 561
 rect 1277 323 1331 339
 rect 1277 289 1287 323
 rect 1321 289 1331 323
 rect 1277 273 1331 289
 rect 1289 210 1319 273
-rect 1489 210 1519 477
-rect 1573 459 1627 475
-rect 1573 425 1583 459
-rect 1617 425 1627 459
-rect 1573 409 1627 425
-rect 1585 210 1615 409
+rect 1489 210 1519 545
+rect 1573 527 1627 543
+rect 1573 493 1583 527
+rect 1617 493 1627 527
+rect 1573 477 1627 493
+rect 1585 210 1615 477
 rect 1669 391 1723 407
 rect 1669 357 1679 391
 rect 1713 357 1723 391
@@ -612,19 +612,19 @@ rect 1957 289 1967 323
 rect 2001 289 2011 323
 rect 1957 273 2011 289
 rect 1969 210 1999 273
-rect 2065 210 2095 477
-rect 2149 459 2203 475
-rect 2149 425 2159 459
-rect 2193 425 2203 459
-rect 2149 409 2203 425
-rect 2161 210 2191 409
+rect 2065 210 2095 545
+rect 2149 527 2203 543
+rect 2149 493 2159 527
+rect 2193 493 2203 527
+rect 2149 477 2203 493
+rect 2161 210 2191 477
 rect 2349 391 2403 407
 rect 2349 357 2359 391
 rect 2393 357 2403 391
 rect 2349 341 2403 357
 rect 2361 210 2391 341
 rect 2561 210 2591 681
-rect 2657 611 2687 840
+rect 2657 475 2687 840
 rect 2753 679 2783 840
 rect 2837 731 2891 747
 rect 2837 697 2847 731
@@ -634,27 +634,27 @@ rect 2741 663 2795 679
 rect 2741 629 2751 663
 rect 2785 629 2795 663
 rect 2741 613 2795 629
-rect 2645 595 2699 611
-rect 2645 561 2655 595
-rect 2689 561 2699 595
-rect 2645 545 2699 561
-rect 2657 210 2687 545
+rect 2645 459 2699 475
+rect 2645 425 2655 459
+rect 2689 425 2699 459
+rect 2645 409 2699 425
+rect 2657 210 2687 409
 rect 2753 210 2783 613
 rect 2849 210 2879 681
 rect 3433 611 3463 840
+rect 3221 595 3275 611
+rect 3221 561 3231 595
+rect 3265 561 3275 595
+rect 3221 545 3275 561
 rect 3421 595 3475 611
 rect 3421 561 3431 595
 rect 3465 561 3475 595
 rect 3421 545 3475 561
-rect 3221 527 3275 543
-rect 3221 493 3231 527
-rect 3265 493 3275 527
-rect 3221 477 3275 493
-rect 2933 459 2987 475
-rect 2933 425 2943 459
-rect 2977 425 2987 459
-rect 2933 409 2987 425
-rect 2945 210 2975 409
+rect 2933 527 2987 543
+rect 2933 493 2943 527
+rect 2977 493 2987 527
+rect 2933 477 2987 493
+rect 2945 210 2975 477
 rect 3125 391 3179 407
 rect 3125 357 3135 391
 rect 3169 357 3179 391
@@ -665,7 +665,7 @@ rect 3073 289 3083 323
 rect 3029 273 3083 289
 rect 3041 210 3071 273
 rect 3137 210 3167 341
-rect 3233 210 3263 477
+rect 3233 210 3263 545
 rect 3433 164 3463 545
 rect 3529 475 3559 840
 rect 3517 459 3571 475
@@ -706,9 +706,9 @@ rect 3529 54 3559 80
 << polycont >>
 rect 799 697 833 731
 rect 215 561 249 595
+rect 703 561 737 595
 rect 119 425 153 459
-rect 703 493 737 527
-rect 415 425 449 459
+rect 415 493 449 527
 rect 607 357 641 391
 rect 511 289 545 323
 rect 895 629 929 663
@@ -718,23 +718,23 @@ rect 2034 759 2068 793
 rect 2300 759 2334 793
 rect 1087 697 1121 731
 rect 2559 697 2593 731
-rect 991 561 1025 595
-rect 1487 493 1521 527
-rect 2063 493 2097 527
+rect 991 425 1025 459
+rect 1487 561 1521 595
+rect 2063 561 2097 595
 rect 1287 289 1321 323
-rect 1583 425 1617 459
+rect 1583 493 1617 527
 rect 1679 357 1713 391
 rect 1871 357 1905 391
 rect 1775 289 1809 323
 rect 1967 289 2001 323
-rect 2159 425 2193 459
+rect 2159 493 2193 527
 rect 2359 357 2393 391
 rect 2847 697 2881 731
 rect 2751 629 2785 663
-rect 2655 561 2689 595
+rect 2655 425 2689 459
+rect 3231 561 3265 595
 rect 3431 561 3465 595
-rect 3231 493 3265 527
-rect 2943 425 2977 459
+rect 2943 493 2977 527
 rect 3135 357 3169 391
 rect 3039 289 3073 323
 rect 3527 425 3561 459
@@ -849,23 +849,23 @@ rect 929 629 2751 663
 rect 2785 629 2801 663
 rect 203 561 215 595
 rect 249 561 265 595
-rect 975 561 991 595
-rect 1025 561 2655 595
-rect 2689 561 2705 595
+rect 687 561 703 595
+rect 737 561 1487 595
+rect 1521 561 2063 595
+rect 2097 561 3231 595
+rect 3265 561 3281 595
 rect 3415 561 3431 595
 rect 3465 561 3477 595
-rect 687 493 703 527
-rect 737 493 1487 527
-rect 1521 493 2063 527
-rect 2097 493 3231 527
-rect 3265 493 3281 527
+rect 399 493 415 527
+rect 449 493 1583 527
+rect 1617 493 2159 527
+rect 2193 493 2943 527
+rect 2977 493 2993 527
 rect 103 425 119 459
 rect 153 425 165 459
-rect 399 425 415 459
-rect 449 425 1583 459
-rect 1617 425 2159 459
-rect 2193 425 2943 459
-rect 2977 425 2993 459
+rect 975 425 991 459
+rect 1025 425 2655 459
+rect 2689 425 2705 459
 rect 3515 425 3527 459
 rect 3561 425 3577 459
 rect 591 357 607 391
@@ -1706,15 +1706,15 @@ flabel locali 1777 289 1811 323 0 FreeSans 160 0 0 0 A_T
 port 1 nsew signal input
 flabel locali 1869 357 1903 391 0 FreeSans 160 0 0 0 A_F
 port 2 nsew signal input
-flabel locali 1685 425 1719 459 0 FreeSans 160 0 0 0 B_T
+flabel locali 1685 493 1719 527 0 FreeSans 160 0 0 0 B_T
 port 3 nsew signal input
-flabel locali 1961 493 1995 527 0 FreeSans 160 0 0 0 B_F
+flabel locali 1961 561 1995 595 0 FreeSans 160 0 0 0 B_F
 port 4 nsew signal input
 flabel locali 949 697 983 731 0 FreeSans 160 0 0 0 CI_T
 port 5 nsew signal input
 flabel locali 2697 697 2731 731 0 FreeSans 160 0 0 0 CI_F
 port 6 nsew signal input
-flabel locali 1869 561 1903 595 0 FreeSans 160 0 0 0 EC
+flabel locali 1869 425 1903 459 0 FreeSans 160 0 0 0 EC
 port 7 nsew signal input
 flabel locali 1869 629 1903 663 0 FreeSans 160 0 0 0 ES
 port 8 nsew signal input

@@ -50,7 +50,7 @@ proc level {k} {
 # li1 lines of the gate inputs and met2 lines of the internal nodes; the
 # rails of a pair share a level where their lines do not cross the axis
 array set input_level {
-    A_T 0  A_F 1  B_T 2  B_F 3  EC 4  ES 5  CI_T 6  CI_F 6
+    A_T 0  A_F 1  EC 2  B_T 3  B_F 4  ES 5  CI_T 6  CI_F 6
 }
 array set node_level {
     cm 1.19

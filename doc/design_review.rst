@@ -1,0 +1,133 @@
+Design review
+=============
+
+The plan of sc16 was reviewed before any design work by reviewers who had only
+the statement of work and the plan, and a second time later from the plan and
+the specification alone. Each finding below is a failing case that was worked
+through, with the fix taken and the test or run that covers it. Where the part
+is not built yet, the last column names the work that will cover it, and the
+item is open in ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - R1
+     - The first ``sc16_dpfa_1`` schematic draws 86.8 to 92.9 fC per cycle at
+       tt over its inputs (NED 6.6 %, NSD 2.5 %), up to 11.6 % NED at ss
+       -40 C, because held-side internal nodes keep the previous data.
+     - serious
+     - Internal-node state and charge balance became the first design study,
+       on all 64 ordered input transitions. The limits stay at NED 3 % and
+       NSD 1 %.
+     - Schematic comparison of the internal-node variants in
+       ``doc/study/README.md``; the energy bench and the study on the
+       extracted layout are the energy-balance issue (rows
+       ``sc16:spec:dpfa_ned*`` and ``sc16:spec:dpfa_nsd*`` open).
+   * - R2
+     - At ff, 125 C a full and a half-width keeper both hold the node at
+       1.79 V against 62 nA of leakage, so a DC hold test cannot see the
+       narrowed-keeper fault.
+     - serious
+     - The hold row measures recovery after the worst charge sharing within
+       one chain stage, and 500 ns of hold. The keeper is never narrower than
+       0.84 um and is not weakened to catch the fault.
+     - Hold bench and keeper fault, energy-balance issue (rows
+       ``sc16:spec:dpfa_hold_*`` open).
+   * - R3
+     - A 10 x 0.3 um met1 strip adds only about 0.91 fF, about 1.7 % of NED,
+       which a balanced cell absorbs.
+     - serious
+     - The extra-met1 fault is sized to at least 3 fF by extraction, with the
+       hand calculation in the patch.
+     - Extra-met1 fault, energy-balance issue.
+   * - R4
+     - Row 2's carry is armed by E2 before its B pair arrives, so a model with
+       evaluate arcs only, a ``legal`` that forbids EC low with ES high, or a
+       Verilog model that samples at the edge disagrees with the block.
+     - serious
+     - Liberty gets data arcs as well as evaluate and precharge-reset arcs,
+       ``legal`` allows EC low with ES high, and the Verilog model evaluates
+       while its evaluate pin is high.
+     - Logic, liberty and arcs checks, characterisation issue (rows
+       ``sc16:logic:*``, ``sc16:liberty:*``, ``sc16:arcs:*`` open).
+   * - R5
+     - A routed block without a filler leaves gaps of one or two sites, and
+       the neighbouring n-wells end 0.46 or 0.92 um apart.
+     - serious
+     - ``sc16_tap_1`` is one site wide and fills such gaps.
+     - Drawn in this issue; abutment passes in the sign-off run. The routed
+       check comes with the 4x4 block.
+   * - R6
+     - The router gives the two rails of a pair unequal wire, about 0.9 fF on
+       one rail for 0 x 0 against 15 x 15.
+     - serious
+     - The block flow reports the capacitance difference of every routed pair,
+       as a stretch row. Pair matching is later work.
+     - Block issue (``brief:block:mult4x4`` open).
+   * - R7
+     - The block bench at three corners with 17 cycles, its fault run and the
+       characterisation come to about 150 minutes on 2 cores.
+     - serious
+     - Three block cycles at tt and ss 125 C, function left to Icarus, CI
+       corners tt 25 C, ss 125 C and ff 125 C, 5 x 5 tables.
+     - CI wall time, recorded in each issue's closing note.
+   * - R8
+     - The first issue as planned takes six hours or more.
+     - serious
+     - Split into template and layout, energy and hold study, and
+       characterisation.
+     - Issue plan.
+   * - R9
+     - The mirror sum fires on 000 and 111 without waiting for the carry, and
+       that path is one device deeper.
+     - minor
+     - The sum is a differential XOR3 tree of the data rails, three devices
+       and a foot on every path.
+     - ``cdl/sc16_dpfa_1.cdl`` and its layout pass LVS; the logic check comes
+       with the characterisation issue.
+   * - R10
+     - With 100 ps per stage and a 50 ps slack limit, the shorted-stage fault
+       is caught by a few ps only.
+     - minor
+     - The limit is a slack of at least 0 ps; the faulted slack is about
+       ``t_buffer - ts``.
+     - Early-evaluation row and shorted-stage fault, block issue.
+   * - R11
+     - The plan counted four adders per carry-save row instead of three.
+     - minor
+     - Corrected to twelve adders.
+     - Icarus test of 5000 pairs, block issue.
+   * - R12
+     - Replacing both inverters of a line with ``sc16_buf_8`` drops
+       ``sc16_inv_2`` from the block.
+     - minor
+     - Later blocks keep at least one ``sc16_inv_2``.
+     - Routed check, block issue.
+   * - R13
+     - The plan's 100 ps per domino stage is half the measured 230 to 290 ps,
+       and ss 125 C is the slow corner.
+     - minor
+     - Estimates corrected; eight stages take about 7.3 ns at ss 125 C.
+     - Block timing bench.
+   * - R14
+     - The sign-off DRC places each row cell between taps, so
+       ``sc16_dpfa_1`` cannot pass DRC before a tap exists.
+     - serious
+     - ``sc16_tap_1`` is drawn together with ``sc16_dpfa_1``.
+     - drc and abutment pass for both cells in this issue's sign-off run.
+   * - R15
+     - With EVAL high at power-up every pair starts at 1 and 1, which the
+       half keepers cannot clear.
+     - minor
+     - EVAL must be low at power-up; the first product is valid after the
+       first precharge.
+     - Block datasheet, block issue.

@@ -1,0 +1,59 @@
+# sc16
+
+sc16 is a SKY130 standard-cell library of dual-rail precharge cells for the
+carry-save rows of a 4x4 unsigned array multiplier. Every logic signal travels
+as a pair of rails that both return to zero in precharge, and exactly one rail
+of each pair rises in evaluation, so the supply current does not depend on the
+operand data. The cells follow the semi-dynamic latch-adder multiplier of
+"Novel Low Voltage and Low Power Array Multiplier Design for IoT Applications",
+re-sized for sky130A at 1.8 V.
+
+The library is built on its own 5.44 um row template (`doc/template.md`). The
+first cells are the well tap `sc16_tap_1` and the dual-rail full adder
+`sc16_dpfa_1` (`doc/sc16_dpfa_1.md`).
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| `cdl/` | hand-written schematics, one per cell |
+| `mag/` | Magic layouts; `mag/draw/` holds the Magic scripts that write the generated ones |
+| `lef/` | committed LEF abstracts, rebuilt and compared on every run |
+| `tech/` | site LEF, Magic and KLayout build scripts, placement helpers |
+| `signoff/` | sign-off configuration, the locked limits and the open items |
+| `tests/` | tcltest suites, `tests/cases/`, `tests/fixtures/`, `tests/faults/` |
+| `doc/` | design notes and the design review table |
+
+## Commands
+
+    make          # GDS, LEF and DRC reports of every cell, under build/
+    make test     # the tcltest suites, then the sign-off run
+
+`make draw` rewrites the generated `.mag` files from `mag/draw/`, `make views`
+copies rebuilt LEF over the committed abstracts, and `make extract` writes the
+extracted netlists (`build/extracted/CELL.spice`) through `signoff extract`.
+CI runs `.ci/run`, which checks the tools, installs what is missing and calls
+`make test`.
+
+## Tools
+
+| tool | used for |
+|---|---|
+| Magic 8.3 with the sky130A tech file | layout, GDS, LEF, Magic DRC reports |
+| KLayout 0.30 Python module (`$PYTHON_EXE`) | standard-cell marker on the GDS |
+| Netgen, ngspice 45 | through the sign-off command; ngspice also for our benches |
+| tclsh 8.6 with tcllib and tcltest | scripts and tests |
+| `signoff` | the project's sign-off |
+| GNU make | the build |
+
+The kit is sky130A under `$PDK_ROOT`. Every package named in the statement of
+work is served on this machine, so no substitute is used.
+
+## Sign-off
+
+`signoff run signoff/sc16.toml` judges the library, and `make test` runs it
+whole after the unit tests. Only a last line of `SIGNOFF PASS` is signed off.
+While cells, benches and views are still missing, the run ends in
+`SIGNOFF OPEN`, and every item that fails is a row of `signoff/pending` with
+its reason. CI prints that list on every run. `signoff/sc16.limits.toml` is the
+locked specification and is never edited here.

@@ -1,0 +1,57 @@
+# sc16 row template
+
+sc16 cells sit in rows of their own site, `sc16site`, which is twice the height
+of the kit's `unithd` site. The extra height gives the dual-rail cells a routing
+channel between their nfet and pfet rows. Rows are flipped alternately, so two
+neighbouring rows share either the VPWR rail and the n-well or the VGND rail
+and the substrate.
+
+| item | value |
+|---|---|
+| site | `sc16site`, 0.46 x 5.44 um, CLASS CORE, SYMMETRY Y (`tech/sc16_site.lef`) |
+| rails | met1 0.65 um wide centred on y = 0 (VGND) and y = 5.44 (VPWR), li1 0.17 um wide beneath, an mcon on every site |
+| n-well | from y = 2.72 um to 0.19 um past the top edge and both side edges |
+| implants | nsdm from the bottom edge over the nfet row and psdm over the pfet row to the top edge, full width (mask hints in the `.mag`) |
+| pins | li1, 0.17 um squares centred on x = 0.23 + 0.46 i, y = 0.17 + 0.34 j |
+| marker | 81/4 over the whole outline of every cell |
+| diffusion | at least 0.135 um from the side edges, so that abutted cells keep 0.27 um |
+| taps | none in logic cells; `sc16_tap_1` ties the n-well to VPWR and the substrate to VGND |
+
+Magic writes the 81/4 layer only for cells that hold standard-cell devices.
+`tech/klayout/stdcell_marker.py` therefore replaces whatever 81/4 a cell's GDS
+has with one box over its 235/4 outline, so the tap gets the marker too.
+
+## sc16_tap_1
+
+The tap is one site wide. A column of four nsubdiff contacts (y = 3.20 to
+4.63 um) is tied to VPWR and a column of four psubdiff contacts (y = 0.72 to
+2.15 um) to VGND, both at x = 0.145 to 0.315 um. It has only the two supply
+ports, like the kit's `tapvpwrvgnd_1`, and it also fills one-site gaps in the
+first routed block, since a gap of one or two sites would leave the n-wells of
+its neighbours 0.46 or 0.92 um apart.
+
+## Tap pitch
+
+The kit's latch-up rules, as Magic's sky130A deck applies them, require every
+n-diffusion to lie within 15 um of a p-tap (LU.2) and every p-diffusion within
+15 um of an n-tap (LU.3). A lone cell therefore shows these two rules and
+nwell.4 in its own Magic report, and the sign-off DRC places each row cell
+between taps instead.
+
+In one row with tap cells P apart, the point of diffusion farthest from a tap
+lies halfway between two of them. Its horizontal distance to the nearer tap
+diffusion is (P - 0.17)/2, because the tap diffusion is 0.17 um wide. The
+largest vertical offset between cell diffusion and tap diffusion in the same
+well is 0.60 um (pfets of `sc16_dpfa_1` reach y = 5.23 um, the n-tap ends at
+4.63 um), so
+
+    sqrt(((P - 0.17) / 2)^2 + 0.60^2) < 15 um,   P < 30.15 um.
+
+On the 0.46 um site grid this is at most 65 sites (29.90 um) from tap to tap.
+Flipped rows share their wells in pairs, but the first and last row of a core
+have no partner on one side, so every row carries its own taps and the pitch
+holds per row. The block flow places taps with OpenROAD's checkerboard,
+`tapcell -distance 14`, which puts a tap every 28 um in each row and offsets
+alternate rows by 14 um. That leaves 1.9 um of the 29.90 um bound for cells
+whose diffusion comes closer to their edge than the tap's vertical offset
+assumes.
