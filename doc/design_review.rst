@@ -131,3 +131,74 @@ First review
      - EVAL must be low at power-up; the first product is valid after the
        first precharge.
      - Block datasheet, block issue.
+
+Second review
+-------------
+
+Four cases were found by reading the plan and the specification. Each was run
+as the shortest simulation that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - C1
+     - An output capture latch that follows A_T while its enable is high,
+       enabled by E7, closes on the spacer: EVAL falls, the AND of product
+       bit 0 precharges at once, and E7 falls seven stages later. The cell
+       would still pass LVS and logic, because its Verilog describes the same
+       latch. ``tests/cases/d2s_spacer_capture.v`` (Icarus, 500 ps per stage)
+       ends with the following latch at Q = 0 and a set-reset latch at Q = 1
+       for a product bit of 1.
+     - serious
+     - ``sc16_d2s_1`` is to be set by A_T and reset by A_F while E is high
+       and to hold on the spacer, with E driven by the last evaluate line.
+       The block test must read Q through a precharge.
+     - ``sc16_d2s_1`` is not drawn yet (``brief:cell:sc16_d2s_1``).
+   * - C2
+     - If the energy and hold benches apply all data before EC, a node
+       discharged in an earlier cycle is refilled by the precharge pfet
+       through the newly valid A device, and no charge sharing shows at
+       evaluation. In the block the previous row's sum arrives after EC.
+       At schematic level (``doc/study``) the base network gives NED 4.37 %
+       with all data early and 4.94 % with A late.
+     - serious
+     - The benches return every pair to the spacer in precharge and apply one
+       pair after the evaluate edge, each pair in turn, and judge the worst.
+     - Energy and hold benches, energy-balance issue (rows
+       ``sc16:spec:dpfa_ned*`` and ``sc16:spec:dpfa_hold_*`` open).
+   * - C3
+     - The chain stage ``sc16_dpdly_1`` has one fixed input combination. If
+       it is a fast one, a slow sum followed by a slow carry in the block
+       could outrun the stage by up to 120 ps, and three block cycles may miss
+       the operands that show it. At schematic level (``doc/study``, tt) the
+       sum delay is the same for every combination and the carry spreads by
+       26 ps on the base network (225.0 to 250.8 ps) and by 3 ps on V3t, so
+       the gap is far smaller than the case assumed, but it is not zero.
+     - minor
+     - The delay stage ties its inputs to the slowest carry plus sum, 1 1 1
+       (471.3 ps on the base network, both outputs rising on their true
+       rails). The block bench uses routed capacitance and operand pairs that
+       exercise the slowest sum-to-carry paths.
+     - ``sc16_dpdly_1`` and the block bench are not built yet
+       (``brief:cell:sc16_dpdly_1``, ``sc16:spec:early_evaluation*``).
+   * - C4
+     - The energy bench drives the inputs from ideal sources, so a difference
+       between the capacitance of the two rails of an input pair never shows
+       in NED, although in the block the previous stage charges that rail
+       from VPWR. The extracted ``sc16_dpfa_1`` has such a difference: with
+       every rail driven by the same inverter and the cell in precharge
+       (``tests/cases/dpfa_input_rail_charge.sp`` at tt), a rising A_T draws
+       12.0 fC and a rising A_F 14.1 fC, about 3.8 fJ per cycle, and B_T and
+       B_F draw 13.6 and 14.1 fC. The lines of a pair are mirror images but
+       lie on different levels with different neighbours and stub lengths.
+     - serious
+     - None in this issue. The energy bench is to drive each input rail from
+       an identical inverter and count that charge, and the layout is to give
+       the rails of each pair the same surroundings.
+     - Still open, under ``sc16:spec:dpfa_ned*`` (energy-balance issue).

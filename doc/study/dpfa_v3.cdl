@@ -1,0 +1,84 @@
+* sc16_dpfa_1 with internal precharge and complement nodes on the carry
+.SUBCKT sc16_dpfa_1 A_T A_F B_T B_F CI_T CI_F EC ES CO_T CO_F S_T S_F VGND VNB VPB VPWR
+*.PININFO A_T:I A_F:I B_T:I B_F:I CI_T:I CI_F:I EC:I ES:I CO_T:O CO_F:O S_T:O S_F:O VGND:I VNB:I VPB:I VPWR:I
+
+* carry foot and CI level
+XMCFOOT cfoot EC VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XMCC1 cc1 CI_T cfoot VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XMCC0 cc0 CI_F cfoot VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+
+* carry B level
+XMCB11 cx1 B_T cc1 VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XMCB10 cm B_F cc1 VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XMCB01 cm B_T cc0 VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XMCB00 cx0 B_F cc0 VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+
+* carry A level
+XMCA1T dco_t A_T cx1 VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XMCA1F dco_t A_F cx1 VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XMCAMT dco_t A_T cm VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XMCAMF dco_f A_F cm VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XMCA0T dco_f A_T cx0 VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XMCA0F dco_f A_F cx0 VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+
+* carry complement nodes, each on the other side from cm, cc1 and cc0
+XMCDAT dco_f A_T dm VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XMCDAF dco_t A_F dm VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XMCD1T cx0 B_T dc1 VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XMCD1F dm B_F dc1 VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XMCD0T dm B_T dc0 VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XMCD0F cx1 B_F dc0 VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+
+* carry internal precharge
+XMCICC1 cc1 EC VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XMCICC0 cc0 EC VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XMCICX1 cx1 EC VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XMCICM cm EC VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XMCICX0 cx0 EC VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XMCIDM dm EC VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XMCIDC1 dc1 EC VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XMCIDC0 dc0 EC VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+
+* carry precharge, outputs and keepers
+XMCPT dco_t EC VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XMCPF dco_f EC VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XMCOTP CO_T dco_t VPWR VPB sky130_fd_pr__pfet_01v8 w=1 l=0.15
+XMCOTN CO_T dco_t VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMCOFP CO_F dco_f VPWR VPB sky130_fd_pr__pfet_01v8 w=1 l=0.15
+XMCOFN CO_F dco_f VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMCKT dco_t CO_T VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.84 l=1
+XMCKF dco_f CO_F VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.84 l=1
+
+* sum foot and CI level
+XMSFOOT sfoot ES VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XMSC1 sc1 CI_T sfoot VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XMSC0 sc0 CI_F sfoot VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+
+* sum B level, sp0 when B equals CI
+XMSB1T sp0 B_T sc1 VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XMSB1F sp1 B_F sc1 VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XMSB0T sp1 B_T sc0 VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XMSB0F sp0 B_F sc0 VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+
+* sum A level
+XMSA0T ds_t A_T sp0 VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XMSA0F ds_f A_F sp0 VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XMSA1T ds_f A_T sp1 VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XMSA1F ds_t A_F sp1 VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+
+* sum internal precharge
+XMSISC1 sc1 ES VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XMSISC0 sc0 ES VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XMSISP0 sp0 ES VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XMSISP1 sp1 ES VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+
+* sum precharge, outputs and keepers
+XMSPT ds_t ES VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XMSPF ds_f ES VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XMSOTP S_T ds_t VPWR VPB sky130_fd_pr__pfet_01v8 w=1 l=0.15
+XMSOTN S_T ds_t VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMSOFP S_F ds_f VPWR VPB sky130_fd_pr__pfet_01v8 w=1 l=0.15
+XMSOFN S_F ds_f VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMSKT ds_t S_T VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.84 l=1
+XMSKF ds_f S_F VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.84 l=1
+.ENDS sc16_dpfa_1
