@@ -1,10 +1,10 @@
 Design review
 =============
 
-The plan of sc16 was reviewed before any design work by reviewers who had only
-the statement of work and the plan, and a second time later from the plan and
-the specification alone. Each finding below is a failing case that was worked
-through, with the fix taken and the test or run that covers it. Where the part
+Two reviews of the plan found the cases below. The first was made before any
+design work, from the statement of work and the plan alone, and the second
+from the plan and the specification. Each finding is a failing case that was
+worked through, with the fix taken and the test or run that covers it. Where the part
 is not built yet, the last column names the work that will cover it, and the
 item is open in ``signoff/pending``.
 

@@ -103,10 +103,12 @@ its two precharge pfets from one poly column that runs from the nfet row to
 the pfet row. Gates sit 0.48 um apart, so that poly contacts of neighbouring
 gates can sit on neighbouring levels.
 
-The two rails of an input pair cross the centre line on different levels.
-Their lines are mirror images, but their stubs are not, and the levels in
-between see different neighbours. The evaluate lines lie between the A and B
-pairs, and the CI pair shares one level, each rail on its own half.
+The two rails of an input pair cross the centre line on different levels. Their
+lines have the same length, but each has its own neighbours and its own stub
+lengths, so the two rails of a pair do not carry the same capacitance (case C4
+of the design review). EC lies between the A and B lines and ES
+between the B and CI lines, so that no two data pairs run side by side. The CI
+pair shares one level, each rail on its own half.
 
 | figure | sc16_dpfa_1 | sky130_fd_sc_hd__fa_1 | source |
 |---|---|---|---|

@@ -50,8 +50,6 @@ well is 0.60 um (pfets of `sc16_dpfa_1` reach y = 5.23 um, the n-tap ends at
 On the 0.46 um site grid this is at most 65 sites (29.90 um) from tap to tap.
 Flipped rows share their wells in pairs, but the first and last row of a core
 have no partner on one side, so every row carries its own taps and the pitch
-holds per row. The block flow places taps with OpenROAD's checkerboard,
+holds per row. The block flow is to place taps with OpenROAD's checkerboard,
 `tapcell -distance 14`, which puts a tap every 28 um in each row and offsets
-alternate rows by 14 um. That leaves 1.9 um of the 29.90 um bound for cells
-whose diffusion comes closer to their edge than the tap's vertical offset
-assumes.
+alternate rows by 14 um, 1.9 um inside the bound.
