@@ -1,6 +1,7 @@
 # sc16 build
 
 CELLS      := sc16_dpfa_1 sc16_tap_1
+DRAWN      := sc16_dpfa_1
 PDK        ?= sky130A
 BUILD      := build
 PYTHON_EXE ?= python3
@@ -13,16 +14,27 @@ endif
 
 GDS := $(CELLS:%=$(BUILD)/gds/%.gds)
 LEF := $(CELLS:%=$(BUILD)/lef/%.lef)
+MAG := $(DRAWN:%=$(BUILD)/mag/%.mag)
 
 export PDK_ROOT
 
-.PHONY: all gds lef extract views test unit signoff draw clean
+.DELETE_ON_ERROR:
 
-all: gds lef
+.PHONY: all gds lef mag extract views test unit signoff draw clean
+
+all: gds lef mag
 
 gds: $(GDS)
 
 lef: $(LEF)
+
+mag: $(MAG)
+
+# generated layouts are redrawn under build/ and compared with the committed ones
+$(BUILD)/mag/%.mag: mag/draw/%.tcl tech/magic/draw_cell.tcl tech/magic/draw.tcl tech/magic/place.tcl
+	@mkdir -p $(BUILD)/mag
+	cd mag && CELL=$* OUT=../$(BUILD)/mag $(MAGIC) ../tech/magic/draw_cell.tcl </dev/null >../$(BUILD)/mag/$*.log 2>&1 \
+	  || { tail -20 ../$(BUILD)/mag/$*.log; echo "magic failed on draw/$*.tcl"; exit 1; }
 
 # one Magic run writes GDS, LEF and the DRC report of a cell
 $(BUILD)/gds/%.gds $(BUILD)/lef/%.lef $(BUILD)/drc/%.rpt: mag/%.mag tech/magic/build_cell.tcl tech/klayout/stdcell_marker.py
@@ -38,10 +50,9 @@ extract: gds lef
 views: lef
 	cp $(LEF) lef/
 
-draw:
-	cd mag && for script in draw/*.tcl; do \
-	  $(MAGIC) $$script </dev/null >/dev/null 2>&1 || { echo "magic failed on $$script"; exit 1; }; \
-	done
+# copy redrawn layouts over the committed ones
+draw: mag
+	cp $(MAG) mag/
 
 unit:
 	tclsh tests/all.tcl

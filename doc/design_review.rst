@@ -201,4 +201,68 @@ as the shortest simulation that shows it.
      - None in this issue. The energy bench is to drive each input rail from
        an identical inverter and count that charge, and the layout is to give
        the rails of each pair the same surroundings.
-     - Still open, under ``sc16:spec:dpfa_ned*`` (energy-balance issue).
+     - Still open, under ``sc16:spec:dpfa_input_spread*`` (energy-balance
+       issue), the row that the specification gained for this case.
+
+Fault draw
+----------
+
+Fourteen single faults were drawn at random (seed 7129) in copies of the
+landed ``sc16_dpfa_1`` layout and schematic: deleted cuts, moved or swapped
+labels, narrowed devices, changed widths and thresholds, and added metal. The
+sign-off caught twelve. Two survived, and a third (the met1 stub) was caught
+only because the committed LEF no longer matched, and survives once the LEF
+is refreshed with ``make views``. The three changes are kept as cases in
+``tests/cases/``, each a patch of the draw script, and
+``tests/cases/draw_case.sh PATCH`` redraws the cell with one of them in a copy
+of the project, refreshes the committed layout and LEF there, and runs the
+drawn checks. All three still pass every drawn check, so they stay listed as
+``brief:miss:`` rows. The figures come from the sign-off's extraction in
+those copies and from the contact and sheet resistances in the kit's Magic
+technology file.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - D1
+     - One of the 40 li1-to-met1 cuts of the VPWR rail removed
+       (``draw_vpwr_cut.patch``).
+     - none
+     - None needed. The li1 under the rail carries the current 0.46 um to
+       the next cut on each side, about 35 ohm each way (12.8 ohm per
+       square) or 17 ohm in parallel, against the kilo-ohm on-resistance of
+       the pfets it feeds. The delay moves by well under 1 %, and the charge
+       drawn per cycle, which the energy rows judge, does not change.
+     - Nothing sees it; ``brief:miss:draw_vpwr_cut`` stays listed.
+   * - D2
+     - One of the two diffusion contacts on the VGND side of the left sum
+       foot nfet removed (``draw_foot_contact.patch``).
+     - minor
+     - None yet. At 185 ohm a contact, the shared VGND column of the left
+       carry and sum feet gains about 92 ohm. In a stack of four 0.65/0.15 um
+       nfets discharging 12 fF at tt, 92.5 ohm under the foot moves the
+       50 % fall time from 154.4 to 156.7 ps (1.5 %), so the true side
+       evaluates a few ps later. The charge per cycle does not change. The sign-off extracts capacitance
+       only, so no simulation of ours carries contact resistance. The
+       evaluate-to-rail delay spread of the energy bench (review finding E4)
+       would show it once extraction includes resistance.
+     - Nothing sees it; ``brief:miss:draw_foot_contact`` stays listed.
+   * - D3
+     - A 2.1 x 0.17 um met1 stub on S_T (``draw_sum_stub.patch``). S_T goes
+       from 2.569 to 2.678 fF of wiring, while S_F stays at 2.570 fF.
+     - minor
+     - None yet. The extra 0.11 fF is 0.20 fC on the cycles where S_T rises,
+       about 0.16 % of the 222 fJ (123 fC) per cycle that the review's bench
+       measured, so NED moves by at most about 0.16 % against its 3 % limit. The energy rows
+       cannot fail on it, which is why the specification's extra-met1 fault
+       is sized at 3 fF (finding R3). The clean cell's sum rails match to
+       1 aF, so a pair-capacitance check of the extracted netlist would see
+       it.
+     - Nothing sees it yet; ``brief:miss:draw_sum_stub`` stays listed until
+       the energy-balance issue adds a pair-capacitance report.

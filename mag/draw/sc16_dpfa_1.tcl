@@ -1,6 +1,6 @@
-# sc16_dpfa_1 layout, written to mag/sc16_dpfa_1.mag
+# sc16_dpfa_1 layout, written to $OUT/sc16_dpfa_1.mag
 #
-# Run from mag/ with Magic (make draw). The cell is mirror-symmetric about
+# Run from mag/ by tech/magic/draw_cell.tcl (make mag). The cell is mirror-symmetric about
 # its vertical centre line: the left half holds the true-rail side of each
 # pair and the right half its mirror image. All nfets sit in one row at the
 # bottom and all pfets in one row at the top. Gate inputs run on li1 lines
@@ -11,6 +11,10 @@ source ../tech/magic/draw.tcl
 source ../tech/magic/place.tcl
 
 set cell sc16_dpfa_1
+if {![info exists ::env(OUT)]} {
+    error "OUT must name the output folder"
+}
+set output $::env(OUT)
 set sites 40
 set cell_width [expr {$sites * 0.46}]
 set height 5.44
@@ -400,18 +404,7 @@ property LEFsymmetry "X Y"
 property generator "mag/draw/sc16_dpfa_1.tcl"
 
 select top cell
-save $cell
-
-# Magic keeps mask hints as geometry and writes an empty value for a hint
-# set by the property command, so the two lines are written into the file.
 set hints [dict create \
     MASKHINTS_NSDM "0 0 [draw::internal $cell_width] [draw::internal 1.175]" \
     MASKHINTS_PSDM "0 [draw::internal 4.105] [draw::internal $cell_width] [draw::internal $height]"]
-set channel [open $cell.mag r]
-set text [read $channel]
-close $channel
-set text [string map [list "<< end >>" \
-    "string MASKHINTS_NSDM [dict get $hints MASKHINTS_NSDM]\nstring MASKHINTS_PSDM [dict get $hints MASKHINTS_PSDM]\n<< end >>"] $text]
-set channel [open $cell.mag w]
-puts -nonewline $channel $text
-close $channel
+draw::save_generated $cell $output mag/draw/$cell.tcl $hints

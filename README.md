@@ -27,11 +27,15 @@ first cells are the well tap `sc16_tap_1` and the dual-rail full adder
 
 ## Commands
 
-    make          # GDS, LEF and DRC reports of every cell, under build/
+    make          # GDS, LEF and DRC reports of every cell and the redrawn layouts, under build/
     make test     # the tcltest suites, then the sign-off run
 
-`make draw` rewrites the generated `.mag` files from `mag/draw/`, `make views`
-copies rebuilt LEF over the committed abstracts, and `make extract` writes the
+The generated layouts are redrawn from `mag/draw/` into `build/mag/` on every
+build, and the sign-off compares them with the committed `.mag` files. The
+draw is deterministic (Magic's timestamp is pinned), and the first line after
+the header of a generated `.mag` names its script. After a change to a draw
+script, `make draw` copies the redrawn layouts over the committed ones and
+`make views` does the same for the rebuilt LEF. `make extract` writes the
 extracted netlists (`build/extracted/CELL.spice`) through `signoff extract`.
 CI runs `.ci/run`, which checks the tools, installs what is missing and calls
 `make test`.
@@ -58,3 +62,11 @@ While cells, benches and views are still missing, the run ends in
 `SIGNOFF OPEN`, and every item that fails is a row of `signoff/pending` with
 its reason. CI prints that list on every run. `signoff/sc16.limits.toml` is the
 locked specification and is never edited here.
+
+The sign-off never fails a stretch row, so each one that is missed or not yet
+measured is listed in `signoff/pending` as a `brief:stretch:` row with its
+figure. A test case of ours that fails is kept in and listed as a
+`brief:miss:` row. The layout changes that survived a fault draw are such
+cases. Each is a patch of a draw script in `tests/cases/`, and
+`tests/cases/draw_case.sh tests/cases/NAME.patch` redraws the cell with it in
+a copy of the project and runs the drawn checks there.
