@@ -1,11 +1,11 @@
 # sc16_dpfa_1 layout, written to $OUT/sc16_dpfa_1.mag
 #
-# Run from mag/ by tech/magic/draw_cell.tcl (make mag). The cell is mirror-symmetric about
-# its vertical centre line: the left half holds the true-rail side of each
-# pair and the right half its mirror image. All nfets sit in one row at the
-# bottom and all pfets in one row at the top. Gate inputs run on li1 lines
-# in the channel between the rows, reached by poly stubs; internal nodes run
-# on met2 lines, reached by met1 stubs.
+# Run from mag/ by tech/magic/draw_cell.tcl (make mag). The cell is
+# mirror-symmetric about its vertical centre line: the left half holds the
+# true-rail side of each pair and the right half its mirror image. All nfets
+# sit in one row at the bottom and all pfets in one row at the top. Gate
+# inputs run on li1 lines in the channel between the rows, reached by poly
+# stubs; internal nodes run on met2 lines, reached by met1 stubs.
 
 source ../tech/magic/draw.tcl
 source ../tech/magic/place.tcl
