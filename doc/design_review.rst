@@ -248,10 +248,11 @@ technology file.
        carry and sum feet gains about 92 ohm. In a stack of four 0.65/0.15 um
        nfets discharging 12 fF at tt, 92.5 ohm under the foot moves the
        50 % fall time from 154.4 to 156.7 ps (1.5 %), so the true side
-       evaluates a few ps later. The charge per cycle does not change. The sign-off extracts capacitance
-       only, so no simulation of ours carries contact resistance. The
-       evaluate-to-rail delay spread of the energy bench (review finding E4)
-       would show it once extraction includes resistance.
+       evaluates a few ps later. The charge per cycle does not change. The
+       sign-off extracts capacitance only, so no simulation of ours carries
+       contact resistance. The evaluate-to-rail delay spread of the energy
+       bench (review finding E4) would show it once extraction includes
+       resistance.
      - Nothing sees it; ``brief:miss:draw_foot_contact`` stays listed.
    * - D3
      - A 2.1 x 0.17 um met1 stub on S_T (``draw_sum_stub.patch``). S_T goes
@@ -259,9 +260,9 @@ technology file.
      - minor
      - None yet. The extra 0.11 fF is 0.20 fC on the cycles where S_T rises,
        about 0.16 % of the 222 fJ (123 fC) per cycle that the review's bench
-       measured, so NED moves by at most about 0.16 % against its 3 % limit. The energy rows
-       cannot fail on it, which is why the specification's extra-met1 fault
-       is sized at 3 fF (finding R3). The clean cell's sum rails match to
+       measured, so NED moves by at most about 0.16 % against its 3 % limit.
+       The energy rows cannot fail on it, which is why the specification's
+       extra-met1 fault is sized at 3 fF (finding R3). The clean cell's sum rails match to
        1 aF, so a pair-capacitance check of the extracted netlist would see
        it.
      - Nothing sees it yet; ``brief:miss:draw_sum_stub`` stays listed until

@@ -401,7 +401,6 @@ property FIXED_BBOX "0 0 [draw::internal $cell_width] [draw::internal $height]"
 property LEFclass CORE
 property LEFsite sc16site
 property LEFsymmetry "X Y"
-property generator "mag/draw/sc16_dpfa_1.tcl"
 
 select top cell
 set hints [dict create \

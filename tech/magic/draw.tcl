@@ -127,6 +127,7 @@ proc draw::save_generated {cell folder generator hints} {
     variable timestamp
     file mkdir $folder
     set path [file join $folder $cell.mag]
+    property generator $generator
     save [file rootname $path]
 
     set channel [open $path r]

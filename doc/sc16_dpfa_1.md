@@ -88,8 +88,8 @@ of the energy-balance study. The layout is redrawn to the network chosen there.
 
 `mag/sc16_dpfa_1.mag` is written by the Magic script `mag/draw/sc16_dpfa_1.tcl`
 (`make draw`), and the sign-off checks on every run that the committed file is
-what the script draws today. The cell is mirror-symmetric about its vertical centre line. The
-left half holds the true side of every pair and the right half its mirror
+what the script draws today. The cell is mirror-symmetric about its vertical
+centre line. The left half holds the true side of every pair and the right half its mirror
 image, so the two dynamic nodes, the two output rails and the internal nodes of
 each pair see the same diffusion and wiring. The nodes shared by both sides
 (`cm` of the carry, `sp0` and `sp1` of the sum) sit on the centre line or are
