@@ -2,11 +2,11 @@
 .SUBCKT sc16_dpfa_1 A_T A_F B_T B_F CI_T CI_F EC ES CO_T CO_F S_T S_F VGND VNB VPB VPWR
 *.PININFO A_T:I A_F:I B_T:I B_F:I CI_T:I CI_F:I EC:I ES:I CO_T:O CO_F:O S_T:O S_F:O VGND:I VNB:I VPB:I VPWR:I
 
-* carry feet and CI level, one foot for each rail side
-XMCFT cfoot_t EC VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-XMCFF cfoot_f EC VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-XMCC1 cc1 CI_T cfoot_t VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-XMCC0 cc0 CI_F cfoot_f VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+* carry feet, both on one node, and CI level
+XMCFT cfoot EC VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XMCFF cfoot EC VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XMCC1 cc1 CI_T cfoot VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XMCC0 cc0 CI_F cfoot VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 
 * carry B level
 XMCB11 cx1 B_T cc1 VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
@@ -22,6 +22,30 @@ XMCAMF dco_f A_F cm VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 XMCA0T dco_f A_T cx0 VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 XMCA0F dco_f A_F cx0 VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 
+* carry complement nodes, each on the other side from cm, cc1 and cc0
+XMCDAT dco_f A_T dm VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XMCDAF dco_t A_F dm VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XMCD1T cx0 B_T dc1 VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XMCD1F dm B_F dc1 VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XMCD0T dm B_T dc0 VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XMCD0F cx1 B_F dc0 VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+
+* off devices on the complement nodes, matching the CI devices of cc1 and cc0
+XMCDD1 dc1 VGND VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XMCDD0 dc0 VGND VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+
+* carry internal precharge; cm and dm span both halves and have one device in each
+XMCICC1 cc1 EC VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XMCICC0 cc0 EC VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XMCICX1 cx1 EC VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XMCICMT cm EC VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XMCICMF cm EC VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XMCICX0 cx0 EC VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XMCIDMT dm EC VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XMCIDMF dm EC VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XMCIDC1 dc1 EC VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XMCIDC0 dc0 EC VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+
 * carry precharge, outputs and keepers
 XMCPT dco_t EC VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 XMCPF dco_f EC VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
@@ -32,11 +56,11 @@ XMCOFN CO_F dco_f VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMCKT dco_t CO_T VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.84 l=1
 XMCKF dco_f CO_F VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.84 l=1
 
-* sum feet and CI level
-XMSFT sfoot_t ES VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-XMSFF sfoot_f ES VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-XMSC1 sc1 CI_T sfoot_t VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-XMSC0 sc0 CI_F sfoot_f VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+* sum feet, both on one node, and CI level
+XMSFT sfoot ES VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XMSFF sfoot ES VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XMSC1 sc1 CI_T sfoot VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XMSC0 sc0 CI_F sfoot VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 
 * sum B level, sp0 when B equals CI
 XMSB1T sp0 B_T sc1 VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
@@ -49,6 +73,14 @@ XMSA0T ds_t A_T sp0 VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 XMSA0F ds_f A_F sp0 VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 XMSA1T ds_f A_T sp1 VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 XMSA1F ds_t A_F sp1 VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+
+* sum internal precharge, one device per half on sp0 and sp1
+XMSISC1 sc1 ES VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XMSISC0 sc0 ES VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XMSISP0T sp0 ES VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XMSISP0F sp0 ES VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XMSISP1T sp1 ES VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XMSISP1F sp1 ES VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 
 * sum precharge, outputs and keepers
 XMSPT ds_t ES VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15

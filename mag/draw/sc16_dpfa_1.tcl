@@ -3,9 +3,10 @@
 # Run from mag/ by tech/magic/draw_cell.tcl (make mag). The cell is
 # mirror-symmetric about its vertical centre line: the left half holds the
 # true-rail side of each pair and the right half its mirror image. All nfets
-# sit in one row at the bottom and all pfets in one row at the top. Gate
+# sit in one row at the bottom and all pfets in one row at the top. Data
 # inputs run on li1 lines in the channel between the rows, reached by poly
-# stubs; internal nodes run on met2 lines, reached by met1 stubs.
+# stubs, and EC runs on li1 just under the pfet row. Internal nodes run on
+# met2 lines, reached by met1 stubs.
 
 source ../tech/magic/draw.tcl
 source ../tech/magic/place.tcl
@@ -15,57 +16,84 @@ if {![info exists ::env(OUT)]} {
     error "OUT must name the output folder"
 }
 set output $::env(OUT)
-set sites 40
+set sites 54
 set cell_width [expr {$sites * 0.46}]
 set height 5.44
 set axis [expr {$cell_width / 2.0}]
 
 # rows
-set nfet_bottom 0.40
+set nfet_bottom 0.60
 set pfet_bottom 4.20
 
+# The carry feet share the VGND region on the axis. cc1 and its partner dc0,
+# and cm and its partner dm, sit in matching places of the first island, and
+# the second island joins cc1 and dc0 from its two ends. The gate tied to
+# VGND is the off device of dc0.
 set nfet_row {
-    {0.65 scnmos {{d cm c} {g A_T} {d dco_t c} {g A_F} {d cx1 c} {g B_T} {d cc1 c} {g B_F} {d cm c}}}
-    {0.65 scnmos {{d cx1 c} {g A_T} {d dco_t c}}}
-    {0.65 scnmos {{d cc1 c} {g CI_T} {d cfoot_t n} {g EC} {d VGND c} {g ES} {d sfoot_t n}
-                  {g CI_T} {d sc1 c} {g B_F} {d sp1 c} {g A_F} {d ds_t c} {g A_T}
-                  {d sp0 c} {g B_T} {d sc1 c}}}
+    {0.65 scnmos {{d VGND c} {g EC} {d cfoot c} {g CI_T} {d cc1 c} {g B_F} {d cm c} {g A_T}
+                  {d dco_t c} {g A_F} {d dm c} {g B_T} {d dc0 c} {g VGND} {d VGND c}}}
+    {0.65 scnmos {{d cc1 c} {g B_T} {d cx1 c} {g A_T} {d dco_t c} {g A_F} {d cx1 c} {g B_F} {d dc0 c}}}
+    {0.65 scnmos {{d VGND c} {g ES} {d sfoot c} {g CI_T} {d sc1 c} {g B_T} {d sp0 c} {g A_T}
+                  {d ds_t c} {g A_F} {d sp1 c} {g B_F} {d sc1 c}}}
     {0.42 scnmos {{d S_T c} {g ds_t} {d VGND c} {g dco_t} {d CO_T c}}}
 }
+set nfet_gaps {0.27 0.87 1.05}
 
-# The precharge pfets sit over the feet, so each evaluate input is one poly
-# column, and the inverter pfets over the inverter nfets.
+# The gaps put the sum foot under the ds_t precharge and the output
+# inverters under their pfets, so those gates are single poly columns.
 set pfet_row {
-    {0.84 scpmoshvt {{d dco_t c} {g CO_T 1.0} {d VPWR c} {g S_T 1.0} {d ds_t c}}}
-    {0.42 scpmos {{d dco_t c} {g EC} {d VPWR c} {g ES} {d ds_t c}}}
+    {0.42 scpmos {{d VPWR c} {g EC} {d dco_t c}}}
+    {0.42 scpmos {{d cm c} {g EC} {d VPWR c} {g EC} {d dm c}}}
+    {0.42 scpmos {{d cc1 c} {g EC} {d VPWR c} {g EC} {d dc0 c}}}
+    {0.42 scpmos {{d cx1 c} {g EC} {d VPWR c} {g ES} {d sc1 c}}}
+    {0.42 scpmos {{d sp1 c} {g ES} {d VPWR c} {g ES} {d sp0 c}}}
+    {0.42 scpmos {{d ds_t c} {g ES} {d VPWR c}}}
+    {0.84 scpmoshvt {{d ds_t c} {g S_T 1.0} {d VPWR c} {g CO_T 1.0} {d dco_t c}}}
     {1.00 scpmos {{d S_T c} {g ds_t} {d VPWR c} {g dco_t} {d CO_T c}}}
 }
-set pfet_start 0.265
-set pfet_gaps {0.62 2.67}
 
-# contact of the keeper gates, clear of the pfet diffusion
+# contact of the keeper gates, clear of the pfet diffusion, and of the
+# tied gate, between the nfet diffusion and the VGND rail; the tied
+# contact keeps the licon and poly spacing to its mirror image in the
+# row below
 set keeper_contact_y 3.88
+set tie_contact_y 0.32
 
-# channel levels, on the pin grid
+# channel levels, on the pin grid; the EC line under the pfet row sits
+# 0.03 um below it to keep its poly contacts clear of the pfet diffusion
 proc level {k} {
+    if {$k == 7} {
+        return 3.88
+    }
     return [expr {1.53 + 0.34 * $k}]
 }
 
-# li1 lines of the gate inputs and met2 lines of the internal nodes; the
-# rails of a pair share a level where their lines do not cross the axis
+# li1 lines of the gate inputs; ES and EC sit above every data pad, so
+# that pfet gates can reach them over any nfet gate
 array set input_level {
-    A_T 0  A_F 1  EC 2  B_T 3  B_F 4  ES 5  CI_T 6  CI_F 6
+    A_T 0  A_F 1  B_T 2  B_F 3  CI_T 4  CI_F 4  ES 5  EC 7
 }
+
+# met2 lines of the nodes, 0.34 apart from 0.85. Where an nfet and a pfet
+# contact of two nets nearly line up, the nfet net sits at least two
+# levels lower, so that their met1 stubs never meet.
 array set node_level {
-    cm 1.19
-    cx1 1.53  cx0 1.53
-    cc1 1.87  cc0 1.87  sc1 1.87  sc0 1.87
-    dco_t 2.21  dco_f 2.21
-    ds_t 2.89  ds_f 2.89
-    sp0 3.23  sp1 3.57
-    CO_T 4.25  CO_F 4.25
+    cfoot 0.85
+    dc0 1.19  dc1 1.19
+    dco_t 1.53  dco_f 1.53
+    sfoot 1.87
+    dm 2.21  sc1 2.21  sc0 2.21
+    sp0 2.55
+    cc1 2.89  cc0 2.89
+    ds_t 3.23  ds_f 3.23
+    cm 3.57  cx1 3.57  cx0 3.57
+    CO_T 3.91  CO_F 3.91
+    sp1 4.25
     S_T 4.59  S_F 4.59
 }
+
+# partners whose met2 lines are drawn equally long
+set matched_lines {{cm dm} {sp0 sp1}}
 
 # the false-rail name of every net on the right half
 proc mirror_name {name} {
@@ -73,8 +101,7 @@ proc mirror_name {name} {
         A_T A_F A_F A_T B_T B_F B_F B_T CI_T CI_F CI_F CI_T
         CO_T CO_F CO_F CO_T S_T S_F S_F S_T
         dco_t dco_f dco_f dco_t ds_t ds_f ds_f ds_t
-        cx1 cx0 cx0 cx1 cc1 cc0 cc0 cc1 sc1 sc0 sc0 sc1
-        cfoot_t cfoot_f cfoot_f cfoot_t sfoot_t sfoot_f sfoot_f sfoot_t
+        cx1 cx0 cx0 cx1 cc1 cc0 cc0 cc1 sc1 sc0 sc0 sc1 dc0 dc1 dc1 dc0
     }
     if {[info exists swap($name)]} {
         return $swap($name)
@@ -98,8 +125,8 @@ proc both_halves {placed} {
     return $result
 }
 
-set nfet_placed [place::layout $nfet_row 0.0 1]
-set pfet_placed [place::layout $pfet_row $pfet_start 0 $pfet_gaps]
+set nfet_placed [place::layout $nfet_row 0.0 1 $nfet_gaps]
+set pfet_placed [place::layout $pfet_row 0.0 1]
 set nfet_points [both_halves $nfet_placed]
 set pfet_points [both_halves $pfet_placed]
 
@@ -167,7 +194,8 @@ draw_row $pfet_placed $pfet_bottom pdiff pdiffc VPWR 5.44
 set draw::mirror 0
 
 # li1 pad, mcon, met1 and via1 up to a met2 line at y_line
-proc node_stack {x y_from y_line} {
+proc node_stack {net x y_from y_line} {
+    global node_vias stack_boxes
     draw::cbox viali $x $y_from 0.17 0.17
     set low [expr {$y_from < $y_line ? $y_from - 0.145 : $y_line - 0.16}]
     set high [expr {$y_from < $y_line ? $y_line + 0.16 : $y_from + 0.145}]
@@ -178,10 +206,13 @@ proc node_stack {x y_from y_line} {
     draw::rect metal1 [expr {$x - 0.13}] $low [expr {$x + 0.13}] $high
     draw::cbox via1 $x $y_line 0.26 0.26
     draw::cbox metal2 $x $y_line 0.32 0.26
+    lappend node_vias [list $net $x]
+    lappend stack_boxes [list $net $x $low $high]
 }
 
 set input_pads {}
 set node_vias {}
+set stack_boxes {}
 
 proc pfet_width_at {x} {
     global pfet_points
@@ -270,7 +301,14 @@ foreach column $columns {
         column_poly $x [expr {$length / 2.0}] $y1 $y2 $gaps
     }
 
-    if {[info exists input_level($net)]} {
+    if {$net eq "VGND"} {
+        # tied gate: contact below the row, its li1 pad on the VGND rail
+        set y $tie_contact_y
+        column_poly $x 0.075 $y $y2 $gaps
+        draw::cbox poly $x $y 0.33 0.27
+        draw::cbox polycont $x $y 0.17 0.17
+        draw::rect locali [expr {$x - 0.165}] 0.0 [expr {$x + 0.165}] [expr {$y + 0.085}]
+    } elseif {[info exists input_level($net)]} {
         set y [level $input_level($net)]
         lappend input_pads [list $net $x $y]
         set y1 [expr {min($y1, $y)}]
@@ -282,8 +320,7 @@ foreach column $columns {
         set y $keeper_contact_y
         column_poly $x 0.075 $y $y2 $gaps
         draw::pcont $x $y
-        node_stack $x $y $node_level($net)
-        lappend node_vias [list $net $x]
+        node_stack $net $x $y $node_level($net)
     } else {
         # inverter gate: contact on the column, stack beside it over the
         # shared supply contact of the two inverters
@@ -293,8 +330,7 @@ foreach column $columns {
         set side [expr {$x < $axis ? 1 : -1}]
         set stack_x [expr {$x + $side * 0.23 * ($net eq "dco_t" || $net eq "dco_f" ? 1 : -1)}]
         draw::hwire locali $x $stack_x $y
-        node_stack $stack_x $y $y
-        lappend node_vias [list $net $stack_x]
+        node_stack $net $stack_x $y $y
     }
 }
 
@@ -308,13 +344,31 @@ proc region_stacks {points bottom row} {
         set width [lindex $item 6]
         set rows [draw::contact_rows [expr {$bottom + 0.06}] \
             [contact_top $net [expr {$bottom + $width - 0.06}]]]
+        # the contact row nearest the line, a lower line taking the lower row
         set y [expr {$row eq "n" ? [lindex $rows end] : [lindex $rows 0]}]
-        node_stack $x $y $node_level($net)
-        lappend node_vias [list $net $x]
+        if {$row eq "n" && $node_level($net) < [lindex $rows end]} {
+            set y [lindex $rows 0]
+        }
+        node_stack $net $x $y $node_level($net)
     }
 }
 region_stacks $nfet_points $nfet_bottom n
 region_stacks $pfet_points $pfet_bottom p
+
+# stubs of one net too close for the spacing rule are joined where
+# they overlap, so that no narrow notch is left between them
+foreach first $stack_boxes {
+    foreach second $stack_boxes {
+        lassign $first net x1 low1 high1
+        lassign $second other x2 low2 high2
+        if {$net ne $other || $x2 <= $x1 || $x2 - $x1 >= 0.40} continue
+        set low [expr {max($low1, $low2)}]
+        set high [expr {min($high1, $high2)}]
+        if {$high > $low} {
+            draw::rect metal1 [expr {$x1 - 0.13}] $low [expr {$x2 + 0.13}] $high
+        }
+    }
+}
 
 # input lines on li1
 foreach net [lsort [array names input_level]] {
@@ -327,7 +381,7 @@ foreach net [lsort [array names input_level]] {
     draw::hwire locali [lindex $xs 0] [lindex $xs end] [level $input_level($net)]
 }
 
-# node lines on met2; sp1 is drawn as long as sp0 so both carry the same wire
+# node lines on met2, partners drawn to the longer of the two
 array set extent {}
 foreach via $node_vias {
     lassign $via net x
@@ -337,7 +391,13 @@ foreach via $node_vias {
     lassign $extent($net) low high
     set extent($net) [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
 }
-set extent(sp1) $extent(sp0)
+foreach pair $matched_lines {
+    set low [expr {min([lindex $extent([lindex $pair 0]) 0], [lindex $extent([lindex $pair 1]) 0])}]
+    set high [expr {max([lindex $extent([lindex $pair 0]) 1], [lindex $extent([lindex $pair 1]) 1])}]
+    foreach net $pair {
+        set extent($net) [list $low $high]
+    }
+}
 foreach net [lsort [array names extent]] {
     lassign $extent($net) low high
     if {$high - $low < 1e-6} {
@@ -345,6 +405,17 @@ foreach net [lsort [array names extent]] {
         continue
     }
     draw::hwire metal2 $low $high $node_level($net) 0.14
+}
+
+# via pads of one net closer than the spacing rule are filled across
+foreach first $node_vias {
+    foreach second $node_vias {
+        lassign $first net x1
+        lassign $second other x2
+        if {$net ne $other || $x2 <= $x1 || $x2 - $x1 >= 0.46} continue
+        draw::rect metal2 [expr {$x1 - 0.16}] [expr {$node_level($net) - 0.13}] \
+            [expr {$x2 + 0.16}] [expr {$node_level($net) + 0.13}]
+    }
 }
 
 # pins on li1, centred on the 0.46 x 0.34 grid
@@ -371,7 +442,13 @@ foreach net {A_T A_F B_T B_F CI_T CI_F EC ES} {
     if {$x < [lindex $xs 0] - 0.08 || $x > [lindex $xs end] + 0.08} {
         error "no grid point on the $net line"
     }
-    grid_pin $net locali $x [level $input_level($net)] input signal
+    set y [level $input_level($net)]
+    set grid_y [expr {0.17 + 0.34 * round(($y - 0.17) / 0.34)}]
+    if {abs($grid_y - $y) > 1e-6} {
+        draw::rect locali [expr {$x - 0.085}] [expr {min($y, $grid_y) - 0.085}] \
+            [expr {$x + 0.085}] [expr {max($y, $grid_y) + 0.085}]
+    }
+    grid_pin $net locali $x $grid_y input signal
 }
 
 # outputs: CO on a stub from the nfet drain to the cell edge, S on a stub
@@ -379,10 +456,10 @@ foreach net {A_T A_F B_T B_F CI_T CI_F EC ES} {
 set inverter_drain [expr {$axis - [lindex [lsearch -inline -index 1 $nfet_placed CO_T] 5]}]
 set sum_drain [expr {$axis - [lindex [lsearch -inline -index 1 $nfet_placed S_T] 5]}]
 foreach {net x_drain x_pin y_pin} [list \
-        CO_T $inverter_drain 0.23 0.51 \
-        CO_F [expr {$cell_width - $inverter_drain}] [expr {$cell_width - 0.23}] 0.51 \
-        S_T $sum_drain 1.61 1.19 \
-        S_F [expr {$cell_width - $sum_drain}] [expr {$cell_width - 1.61}] 1.19] {
+        CO_T $inverter_drain 0.23 0.85 \
+        CO_F [expr {$cell_width - $inverter_drain}] [expr {$cell_width - 0.23}] 0.85 \
+        S_T $sum_drain 1.61 0.85 \
+        S_F [expr {$cell_width - $sum_drain}] [expr {$cell_width - 1.61}] 0.85] {
     draw::hwire locali $x_drain $x_pin $y_pin
     if {$y_pin > 1.0} {
         draw::cbox viali $x_drain $y_pin 0.17 0.17
@@ -404,6 +481,6 @@ property LEFsymmetry "X Y"
 
 select top cell
 set hints [dict create \
-    MASKHINTS_NSDM "0 0 [draw::internal $cell_width] [draw::internal 1.175]" \
-    MASKHINTS_PSDM "0 [draw::internal 4.105] [draw::internal $cell_width] [draw::internal $height]"]
+    MASKHINTS_NSDM "0 0 [draw::internal $cell_width] [draw::internal 1.375]" \
+    MASKHINTS_PSDM "0 [draw::internal 4.075] [draw::internal $cell_width] [draw::internal $height]"]
 draw::save_generated $cell $output mag/draw/$cell.tcl $hints
