@@ -20,7 +20,7 @@ export PDK_ROOT
 
 .DELETE_ON_ERROR:
 
-.PHONY: all gds lef mag extract views test unit signoff draw clean
+.PHONY: all gds lef mag extract captable views test unit signoff draw clean
 
 all: gds lef mag
 
@@ -45,6 +45,10 @@ $(BUILD)/gds/%.gds $(BUILD)/lef/%.lef $(BUILD)/drc/%.rpt: mag/%.mag tech/magic/b
 
 extract: gds lef
 	signoff extract $(CONFIG) $(CELLS)
+
+# net capacitance of sc16_dpfa_1 beside its partner nets
+captable: extract
+	tclsh bench/captable.tcl $(BUILD)/extracted/sc16_dpfa_1.spice bench/partners/sc16_dpfa_1.tcl $(BUILD)/captable/sc16_dpfa_1.md
 
 # copy rebuilt abstracts over the committed ones
 views: lef

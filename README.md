@@ -20,7 +20,7 @@ first cells are the well tap `sc16_tap_1` and the dual-rail full adder
 | `mag/` | Magic layouts; `mag/draw/` holds the Magic scripts that write the generated ones |
 | `lef/` | committed LEF abstracts, rebuilt and compared on every run |
 | `tech/` | site LEF, Magic and KLayout build scripts, placement helpers |
-| `bench/` | Tcl packages of the SPICE benches (energy statistics) |
+| `bench/` | Tcl packages of the SPICE benches (energy statistics, partner capacitance table) and the partner lists in `bench/partners/` |
 | `signoff/` | sign-off configuration, the locked limits and the open items |
 | `tests/` | tcltest suites, `tests/cases/`, `tests/fixtures/`, `tests/faults/` |
 | `doc/` | design notes, the schematic study in `doc/study/`, the design review table |
@@ -29,6 +29,7 @@ first cells are the well tap `sc16_tap_1` and the dual-rail full adder
 
     make          # GDS, LEF and DRC reports of every cell and the redrawn layouts, under build/
     make test     # the tcltest suites, then the sign-off run
+    make captable # capacitance of every net of sc16_dpfa_1 beside its partner (doc/captable.md)
 
 The generated layouts are redrawn from `mag/draw/` into `build/mag/` on every
 build, and the sign-off compares them with the committed `.mag` files. The
