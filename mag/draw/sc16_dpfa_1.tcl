@@ -79,11 +79,11 @@ array set input_level {
 # levels lower, so that their met1 stubs never meet.
 array set node_level {
     cfoot 0.85
-    dc0 1.19  dc1 1.19
+    sp0 1.19
     dco_t 1.53  dco_f 1.53
-    sfoot 1.87
+    dc0 1.87  dc1 1.87
     dm 2.21  sc1 2.21  sc0 2.21
-    sp0 2.55
+    sfoot 2.55
     cc1 2.89  cc0 2.89
     ds_t 3.23  ds_f 3.23
     cm 3.57  cx1 3.57  cx0 3.57
