@@ -22,7 +22,7 @@ export PDK_ROOT
 
 .PHONY: all gds lef mag extract captable views test unit signoff draw clean
 
-all: gds lef mag
+all: gds lef mag captable
 
 gds: $(GDS)
 
@@ -50,9 +50,10 @@ extract: gds lef
 captable: extract
 	tclsh bench/captable.tcl $(BUILD)/extracted/sc16_dpfa_1.spice bench/partners/sc16_dpfa_1.tcl $(BUILD)/captable/sc16_dpfa_1.md
 
-# copy rebuilt abstracts over the committed ones
-views: lef
+# copy rebuilt abstracts and the capacitance table over the committed ones
+views: lef captable
 	cp $(LEF) lef/
+	cp $(BUILD)/captable/sc16_dpfa_1.md doc/sc16_dpfa_1_captable.md
 
 # copy redrawn layouts over the committed ones
 draw: mag

@@ -8,10 +8,6 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root tests cases captable_node_cap.tcl]
 
 set tiny [file join $root tests cases captable_tiny.spice]
-set extracted [file join $root build extracted sc16_dpfa_1.spice]
-testConstraint ngspice [expr {[auto_execok ngspice] ne "" && [info exists env(PDK_ROOT)]
-    && [file isdirectory [file join $env(PDK_ROOT) sky130A]]}]
-testConstraint extracted [file isfile $extracted]
 
 proc near {value expected {tolerance 1e-6}} {
     expr {abs($value - $expected) <= $tolerance}
@@ -236,40 +232,26 @@ test script-usage {wrong argument count exits non-zero} -body {
     lindex [script $tiny] 0
 } -result 1
 
-# partner lists of sc16_dpfa_1 against their schematics
-test partners-today {partner list covers the schematic} -body {
+# partner list of sc16_dpfa_1 against its schematic and the study's V3t
+test partners-schematic {partner list covers the schematic} -body {
     set rows [captable::rows [captable::read_netlist [file join $root cdl sc16_dpfa_1.cdl]] \
         [captable::read_partners [file join $root bench partners sc16_dpfa_1.tcl]]]
     captable::unlisted $rows
 } -result {}
-test partners-v3t {V3t partner list covers its schematic} -body {
+test partners-v3t {partner list covers the study's V3t} -body {
     set rows [captable::rows [captable::read_netlist [file join $root doc study dpfa_v3t.cdl]] \
-        [captable::read_partners [file join $root bench partners sc16_dpfa_1_v3t.tcl]]]
+        [captable::read_partners [file join $root bench partners sc16_dpfa_1.tcl]]]
     captable::unlisted $rows
 } -result {}
-test complements-v3t {every V3t partner falls exactly when its node does not} -body {
-    captable::check_complements [captable::read_netlist [file join $root doc study dpfa_v3t.cdl]] \
-        [captable::read_partners [file join $root bench partners sc16_dpfa_1_v3t.tcl]]
+test complements-schematic {every partner falls exactly when its node does not} -body {
+    captable::check_complements [captable::read_netlist [file join $root cdl sc16_dpfa_1.cdl]] \
+        [captable::read_partners [file join $root bench partners sc16_dpfa_1.tcl]]
 } -result {pairs {} singles {}}
-test complements-v3t-011 {four carry nodes fall for A B CI = 0 1 1} -body {
+test complements-schematic-011 {four carry nodes fall for A B CI = 0 1 1} -body {
     set levels {EC 1 ES 1 A_T 0 A_F 1 B_T 1 B_F 0 CI_T 1 CI_F 0}
-    captable::falling [captable::read_netlist [file join $root doc study dpfa_v3t.cdl]] $levels
+    captable::falling [captable::read_netlist [file join $root cdl sc16_dpfa_1.cdl]] $levels
 } -result {cc1 cfoot cx1 dc0 dco_t dm ds_f sc1 sfoot sp0}
-test complements-today {mirror pairs of the base network are not complements} -body {
-    set check [captable::check_complements [captable::read_netlist [file join $root cdl sc16_dpfa_1.cdl]] \
-        [captable::read_partners [file join $root bench partners sc16_dpfa_1.tcl]]]
-    set codes {}
-    foreach entry [dict get $check pairs] {
-        lassign $entry code net partner
-        if {$net eq "cc1"} {
-            lappend codes $code
-        }
-    }
-    list $codes [dict get $check singles]
-} -result {{000 001 110 111} cm}
-
-# model values against what ngspice reads from the kit
-test models-kit {hard-coded unit values match ngspice at tt} -constraints ngspice -setup {
+test models-kit {hard-coded unit values match ngspice at tt} -setup {
     set folder [file join [temporaryDirectory] captable_models]
     file mkdir $folder
     set names {cj cjs cjsw cjsws cjswg cjswgs cgo cgso cgl cgsl cf cf tox toxe}
@@ -318,7 +300,7 @@ test models-kit {hard-coded unit values match ngspice at tt} -constraints ngspic
 } -result {}
 
 # second method on the tiny cell: AC current into n_t at 0 V
-test tiny-ngspice {table total within 3 % of ngspice at zero bias} -constraints ngspice -body {
+test tiny-ngspice {table total within 3 % of ngspice at zero bias} -body {
     set measured [node_cap::measure $tiny [file join [temporaryDirectory] captable_tiny] {n_t n_f}]
     set table [captable::net_table [captable::read_netlist $tiny]]
     lmap net {n_t n_f} {
@@ -327,12 +309,5 @@ test tiny-ngspice {table total within 3 % of ngspice at zero bias} -constraints 
 } -cleanup {
     file delete -force [file join [temporaryDirectory] captable_tiny]
 } -result {1 1}
-
-# today's extracted layout, when it has been built
-test extracted-today {partner list covers the extracted netlist} -constraints extracted -body {
-    set rows [captable::rows [captable::read_netlist $extracted] \
-        [captable::read_partners [file join $root bench partners sc16_dpfa_1.tcl]]]
-    captable::unlisted $rows
-} -result {}
 
 cleanupTests
