@@ -6,8 +6,13 @@ namespace eval stats {
     namespace export read_measures require energies mean sigma ned nsd
 }
 
-# ngspice batch log to a dict of measure name to value
-proc stats::read_measures {path} {
+# ngspice batch log to a dict of measure name to value. With failedName, a
+# failed measure is listed in that variable instead of raising an error.
+proc stats::read_measures {path {failedName ""}} {
+    if {$failedName ne ""} {
+        upvar $failedName failed
+        set failed {}
+    }
     if {![file isfile $path]} {
         error "stats: no measurement file $path"
     }
@@ -32,10 +37,22 @@ proc stats::read_measures {path} {
             continue
         }
         if {[regexp {^Error: measure\s+(\S+)} $line -> name]} {
-            error "stats: measure $name failed in $path"
+            if {$failedName eq ""} {
+                error "stats: measure $name failed in $path"
+            }
+            if {$name ni $failed} {
+                lappend failed $name
+            }
+            continue
         }
         if {[string match "*failed!" $line]} {
-            error "stats: failed measure in $path: $line"
+            if {$failedName eq "" || ![regexp {^\.meas\S*\s+\S+\s+(\S+)\s} $line -> name]} {
+                error "stats: failed measure in $path: $line"
+            }
+            if {$name ni $failed} {
+                lappend failed $name
+            }
+            continue
         }
         if {![regexp "^(\[A-Za-z_\]\[A-Za-z0-9_\]*)\\s*=\\s*($number)(\\s+\\S+=.*)?\$" $line -> name value]} {
             error "stats: unparsed line in $path: $line"

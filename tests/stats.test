@@ -80,6 +80,20 @@ test read-failed {failed measure fails} -setup {
 } -cleanup {
     removeFile failed.log
 } -returnCodes error -result "stats: measure tc3 failed in [file join [temporaryDirectory] failed.log]"
+test read-failed-listed {failed measures listed when asked} -setup {
+    set path [log_file listed.log "Error: measure  tc3  trig(TRIG) : out of interval\n .meas tran tc3 trig v(ec) val=0.9 rise=3 failed!\n .meas tran tc4 when v(ec)=2.5 rise=1 failed!\nq1 = -1.0e-14"]
+} -body {
+    list [stats::read_measures $path failed] $failed
+} -cleanup {
+    removeFile listed.log
+} -result {{q1 -1e-14} {tc3 tc4}}
+test read-failed-unnamed {failed line without a measure name fails even when listing} -setup {
+    set path [log_file unnamed.log "q1 = -1.0e-14\nsomething failed!"]
+} -body {
+    stats::read_measures $path failed
+} -cleanup {
+    removeFile unnamed.log
+} -returnCodes error -match glob -result {stats: failed measure in *something failed!}
 test read-garbled {garbled value fails} -setup {
     set path [log_file garbled.log "q1 = -1.8e-14\nq2 = -1.8e-1x4 from= 0 to= 4e-09"]
 } -body {
