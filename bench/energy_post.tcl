@@ -159,8 +159,8 @@ proc energy::cell_energies {values instance vdd} {
     stats::energies [stats::require $values $names] $vdd
 }
 
-# fa_1 gives charge back to VPWR in cycles where an input falls and no output
-# switches, so its energy per cycle can be slightly negative
+# fa_1 can hand a little charge back to VPWR in a cycle where its inputs change
+# and its outputs hold (0.7 fJ at tt), so its energy is not checked for sign
 proc energy::reference_energies {values instance vdd} {
     variable transitions
     set names {}
