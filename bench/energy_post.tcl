@@ -63,6 +63,11 @@ proc energy::check_sequence {sequence} {
     }
 }
 
+# a finite number; Tcl reads nan and inf as doubles
+proc energy::number {value} {
+    expr {[string is double -strict $value] && $value == $value && abs($value) < 1e300}
+}
+
 proc energy::bit {symbol pair} {
     switch -- $pair {
         a { return [expr {($symbol >> 2) & 1}] }
@@ -169,7 +174,7 @@ proc energy::reference_energies {values instance vdd} {
     }
     set result {}
     foreach charge [stats::require $values $names] {
-        if {![string is double -strict $charge]} {
+        if {![number $charge]} {
             error "energy: charge '$charge' is not a number"
         }
         lappend result [expr {-$charge * $vdd * 1e15}]
@@ -210,7 +215,7 @@ proc energy::rail_charges {values instance} {
         }
         set total 0.0
         foreach charge [stats::require $values $names] {
-            if {![string is double -strict $charge]} {
+            if {![number $charge]} {
                 error "energy: driver charge '$charge' is not a number"
             }
             set total [expr {$total - $charge * 1e15}]
@@ -232,7 +237,7 @@ proc energy::input_energies {values instance vdd} {
         }
         set charge 0.0
         foreach value [stats::require $values $names] {
-            if {![string is double -strict $value]} {
+            if {![number $value]} {
                 error "energy: driver charge '$value' is not a number"
             }
             set charge [expr {$charge + $value}]
@@ -257,7 +262,7 @@ proc energy::delays {values instance output} {
         }
         set delays [stats::require $values $names]
         foreach value $delays {
-            if {![string is double -strict $value]} {
+            if {![number $value]} {
                 error "energy: delay '$value' is not a number"
             }
         }
@@ -271,7 +276,7 @@ proc energy::spread {values} {
         error "energy: empty list"
     }
     foreach value $values {
-        if {![string is double -strict $value]} {
+        if {![number $value]} {
             error "energy: '$value' is not a number"
         }
     }
@@ -292,7 +297,7 @@ proc energy::instance_figures {kind energies {inputs {}} {carry_delays {}} {sum_
             error "energy: [llength $list] cycles of $name, not $transitions"
         }
         foreach value $list {
-            if {![string is double -strict $value]} {
+            if {![number $value]} {
                 error "energy: '$value' in $name is not a number"
             }
         }
@@ -454,7 +459,7 @@ proc energy::table {instances results sequence} {
 proc energy::format_figures {figures} {
     set lines {}
     dict for {name value} $figures {
-        if {![string is double -strict $value]} {
+        if {![number $value]} {
             error "energy: figure $name is '$value'"
         }
         lappend lines "$name = [format %.4f $value]"

@@ -266,6 +266,11 @@ test cell-sign {a cell cycle that gives charge back fails} -body {
     figures_of [with_cycle -1.0 0 100.0] [repeat 60.0] [repeat 250.0] [repeat 200.0]
 } -returnCodes error -result {stats: energy -1.0 is not positive}
 
+test not-number {nan and inf are not numbers} -body {
+    list [catch {energy::instance_figures fa1 [lreplace [repeat 10.0] 5 5 nan]} message] $message \
+        [catch {energy::spread {1.0 inf}} message] $message
+} -result {1 {energy: 'nan' in energies is not a number} 1 {energy: 'inf' is not a number}}
+
 # whole logs
 test log-good {figures of a written log} -setup {
     set path [write_log good.log [good_values]]
