@@ -1,0 +1,183 @@
+# Energy bench
+
+`bench/energy.tcl` measures how much the supply energy of `sc16_dpfa_1`
+depends on its data, with `sky130_fd_sc_hd__fa_1` on the same stimulus for
+comparison. The sign-off runs it as the command bench `energy` at every corner
+of the specification, on the netlist that `signoff extract` writes, and judges
+the rows `dpfa_ned`, `dpfa_nsd`, `dpfa_ned_vs_fa1`, `dpfa_nsd_vs_fa1` and
+`dpfa_input_spread` on the figures it prints. Each corner is one ngspice
+session in batch mode on one thread. The figures are worked out by
+`bench/energy_post.tcl` (package `energy`), which takes NED and NSD from the
+`stats` package.
+
+## Stimulus
+
+The inputs step through a de Bruijn sequence of order 2 over the eight values
+of A B CI, after one warm-up cycle, so the 64 measured cycles cover every
+ordered pair of input combinations once. Every pair returns to the spacer in
+precharge and exactly one of its rails rises in evaluation. The cell is placed
+once for each data order (review case C2), each instance with its own drivers
+and supplies, so one transient covers all four orders.
+
+| order | data |
+|---|---|
+| early | every pair valid at 1.4 ns, before EC |
+| late A, late B, late CI | that pair rises at 2.15 ns, 150 ps after EC, the other two at 1.4 ns |
+
+| item | setting |
+|---|---|
+| cycle | 4 ns, starting as EC and ES fall |
+| EC, ES | rise at 2.0 and 2.6 ns and fall at the end of the cycle; ideal sources with 100 ps edges, whose charge is not counted |
+| spacer | every pair back to 0 at 0.2 ns |
+| input rails | one inverter per rail (nfet_01v8 0.65/0.15, pfet_01v8 1.0/0.15) on a 1.8 V source of its own, fed by an ideal PWL with 100 ps edges |
+| cell supply | VPWR and VPB of each instance on one source |
+| load | 10 fF on each of CO_T, CO_F, S_T and S_F |
+| reference | `sky130_fd_sc_hd__fa_1`, the same drivers on A, B and CIN, 10 fF on COUT and SUM, early order |
+| long cycle (ff only) | after the 4 ns cycles, in the same transient, the same 64 transitions on every instance with a 1 us cycle: EC rises at 500 ns and ES at 500.6 ns, the pairs at 499.4 ns and a late pair at 500.15 ns |
+
+The reference is copied at run time from the PDK's `sky130_fd_sc_hd.spice`.
+That is the kit's schematic netlist, with no diffusion areas and no wiring,
+while `sc16_dpfa_1` is simulated from its extraction. fa_1 draws next to
+nothing in a cycle where its inputs do not change, and it can hand back a
+little charge (0.7 fJ at tt) when its inputs change and its outputs hold, so
+its NED is slightly above 100 %.
+
+Every cycle is checked, the warm-up included. Both rails of each output pair
+must be below 0.1 VDD 50 ps before their evaluate edge, and at 50 ps before the
+end of the cycle the right rail must be above 0.9 VDD and the other below
+0.1 VDD. COUT and SUM of fa_1 are checked at the end of each cycle. A wrong
+output ends the run with a non-zero exit and a list of the wrong cycles,
+before any energy is read.
+
+## Figures
+
+Energy is the charge drawn from a supply in one cycle times VDD.
+
+| figure | meaning |
+|---|---|
+| `dpfa_ned_pct` | NED, (Emax - Emin) / Emax of the VPWR energy over the 64 transitions, worst data order |
+| `dpfa_nsd_pct` | NSD, population sigma over mean, worst data order |
+| `fa1_ned_pct`, `fa1_nsd_pct` | the same for fa_1 |
+| `dpfa_ned_over_fa1`, `dpfa_nsd_over_fa1` | ratio of the worst order to fa_1 |
+| `dpfa_energy_fj`, `fa1_energy_fj` | mean energy per cycle, 4 ns cycle, early order |
+| `dpfa_input_spread_pct` | energy of the six driver supplies summed in each cycle, largest minus smallest over the transitions and data orders, over the cell's mean energy per cycle |
+| `dpfa_ec_to_co_spread_ps` | delay from the later of EC and the last pair to arrive (50 %) to the rising carry rail (50 %), largest minus smallest over the transitions and data orders |
+| `dpfa_es_to_s_spread_ps` | the same from ES to the rising sum rail |
+| `dpfa_charge_a_t_fc` and the other five rails | mean driver charge per cycle of each input rail, early order, a diagnostic |
+
+At ff the 4 ns and the 1 us cycles are judged apart and the worse value is
+printed, because the long cycle adds a microsecond of leakage to every cycle
+(about 830 fJ for the cell at ff, 125 C) and must not be mixed into the spread
+of the short one. The ratios to fa_1 are formed in each period before the
+worse one is taken.
+
+Each run also writes `energy_table.md` beside its deck (for example
+`build/signoff/sc16.sim.energy/spec/energy/tt_025C_1v80/energy_table.md`), with
+the energy, input energy and both delays of every cycle and the figures of
+every order and period.
+
+## Charge measurement
+
+Each measured supply has an integrator in the deck, a current-controlled
+current source into 1 pF, whose voltage is sampled at the cycle boundaries.
+The time step is left to the truncation error (reltol 1e-3, chgtol 1e-17,
+steps up to 10 ns). We compared these settings with reltol 1e-5 and steps of at
+most 5 ps (4 ns cycle, tt) or 0.5 ns (long cycle, ff), on decks from the same
+writer that hold the early order and fa_1 only.
+
+| cycle | method | worst cycle error | NED % | input spread fJ |
+|---|---|---|---|---|
+| 4 ns, tt | reference | | 9.859 | 9.689 |
+| 4 ns, tt | bench settings, integrator | 0.21 fJ | 9.830 | 9.722 |
+| 1 us, ff | reference | | 2.892 | 11.610 |
+| 1 us, ff | bench settings, integrator | 0.10 fJ | 2.891 | 11.717 |
+| 1 us, ff | reltol 1e-4, steps up to 10 ns, `.meas integ` | 6.8 fJ | 2.951 | 29.2 |
+
+The references integrate the saved supply current with `.meas integ`, which
+agrees with the integrator within 0.4 fJ per cycle at such short steps. At
+coarse steps `.meas integ` misses the simulator's own charge by several fJ per
+long cycle, as the last row shows, which is why the bench does not use it.
+
+## Checks of the bench
+
+Two comparisons check the measurement path. Both run in `tests/energy.test`.
+
+The hand calculation runs the bench on `tests/cases/energy_cap_cell.spice`, a
+stand-in for the cell in which VPWR charges 100 fF while EC is high and the
+capacitor is emptied to ground while EC is low. That draws C VDD^2 = 324 fJ per
+cycle. A_T carries 20 fF more than the other rails, which costs its driver
+36 fC and 64.8 fJ in each cycle where A is 1, so 18 fC more than A_F on
+average and an input spread of 20 % of the cell energy. At tt the bench gives:
+
+| figure | hand calculation | bench |
+|---|---|---|
+| `dpfa_energy_fj` | 324.0 | 324.0 |
+| `dpfa_ned_pct` | 0 | 0.00 |
+| `dpfa_charge_a_t_fc` - `dpfa_charge_a_f_fc` | 18.0 | 18.4 |
+| `dpfa_input_spread_pct` | 20.0 | 20.4 |
+
+The last two are about 2 % high because a driver's own short-circuit charge
+grows with its load. The test allows 0.6 fC and 0.6 %.
+
+The second simulation, `tests/cases/energy_pin_charge.tcl NETLIST FOLDER`,
+puts a zero-volt source in series with every input pin (early order, tt) and
+counts the charge into each pin while its driver holds it high, that is from
+the start of the cycle to the spacer after a cycle with that rail high, and
+from the rail's rise to the end of a cycle in which it rises. Driver charge
+less pin charge is then the drivers' own charge, grouped by whether the rail
+fell and rose in the cycle. A swapped rail would shift a group by a whole rail
+charge (6 to 10 fC). The test runs it on the schematic and requires the groups
+to stay within 0.6 fC and the two spreads to agree within 25 %.
+
+| netlist | input spread from the drivers, fJ | spread of the pin charge times VDD, fJ | worst spread of the drivers' own charge in a group, fC |
+|---|---|---|---|
+| `cdl/sc16_dpfa_1.cdl` | 6.53 | 5.42 | 0.31 |
+| extraction | 9.70 | 9.29 | 0.20 |
+
+The drivers' own charge turned out not to be quite independent of the cell's
+state, by up to 0.3 fC per rail, so the two spreads differ by 4 % on the
+extraction and by 17 % on the schematic, whose input pins carry less charge.
+
+## Results
+
+These come from `signoff sim signoff/sc16.toml energy` on the layout that is
+landed in this branch (base network with split feet, not yet V3t), and from
+the same command with `--schematic`.
+
+| figure | tt 25 C | ss 125 C | ff 125 C | limit |
+|---|---|---|---|---|
+| `dpfa_ned_pct` | 10.10 | 10.52 | 10.42 | 3 |
+| `dpfa_nsd_pct` | 2.48 | 2.54 | 2.56 | 1 |
+| `fa1_ned_pct` | 101.1 | 101.2 | 101.2 | |
+| `fa1_nsd_pct` | 79.5 | 79.0 | 77.9 | |
+| `dpfa_ned_over_fa1` | 0.100 | 0.104 | 0.103 | 1 |
+| `dpfa_nsd_over_fa1` | 0.031 | 0.032 | 0.033 | 1 |
+| `dpfa_input_spread_pct` | 5.97 | 5.69 | 6.18 | 1 |
+| `dpfa_ec_to_co_spread_ps` | 72.4 | 102.6 | 79.8 | |
+| `dpfa_es_to_s_spread_ps` | 38.7 | 64.1 | 51.8 | |
+| `dpfa_energy_fj` | 221.4 | 230.4 | 235.5 | |
+| `fa1_energy_fj` | 25.9 | 26.3 | 27.4 | |
+
+The extracted cell misses NED, NSD and the input spread at every corner, and
+those rows stay open. The worst order for NED is late A or late B, and for NSD
+late CI or late B. The input spread is
+larger across the orders than within one (9.8 fJ in the early order at tt
+against 13.2 fJ over all four), because a pair that rises after EC draws a
+different charge from one that rises before it. At ff the 1 us cycle gives
+NED 2.97 %, NSD 0.74 % and an input spread of 1.43 % of its 1063 fJ per cycle,
+so the 4 ns cycle sets the energy figures there, while the two delay spreads
+(79.8 and 51.8 ps against 70.6 and 37.2 ps) come from the long cycle. The
+delay spread over the orders is set by the late pairs, which are measured from
+their own edge rather than from EC. Within the early order EC to CO spreads by
+47 ps at tt.
+
+| figure, schematic | tt 25 C | ss 125 C | ff 125 C |
+|---|---|---|---|
+| `dpfa_ned_pct` | 5.40 | 5.37 | 5.38 |
+| `dpfa_nsd_pct` | 1.69 | 1.67 | 1.70 |
+| `dpfa_input_spread_pct` | 4.67 | 4.26 | 5.25 |
+| `dpfa_energy_fj` | 152.9 | 158.9 | 164.0 |
+
+On the extraction the three corners take 92, 81 and 150 s of ngspice on one
+core each (tt, ss, ff), 5.4 CPU-minutes together, and on the schematic
+3.5 CPU-minutes.
