@@ -1,6 +1,6 @@
 * Stand-in for sc16_dpfa_1 with known charges, for the energy bench's hand calculation
 *
-* While EC is high, VPWR charges CSTORE through SCHARGE, and while EC is low
+* While EC is high, VPWR charges CSTORE (100 fF) through SCHARGE, and while EC is low
 * SEMPTY empties it to VGND. VPWR therefore gives C VDD = 180 fC and
 * C VDD^2 = 324 fJ in every cycle at 1.8 V. The two switches never conduct
 * together. A_T carries 20 fF more than any other input, so its driver draws

@@ -160,10 +160,10 @@ the same command with `--schematic`.
 
 The extracted cell misses NED, NSD and the input spread at every corner, and
 those rows stay open. The worst order for NED is late A or late B, and for NSD
-late CI or late B. The input spread is
-larger across the orders than within one (9.8 fJ in the early order at tt
-against 13.2 fJ over all four), because a pair that rises after EC draws a
-different charge from one that rises before it. At ff the 1 us cycle gives
+late CI or late B. The input spread is larger across the orders than within
+one (9.8 fJ in the early order at tt against 13.2 fJ over all four), because
+the drivers draw more when a pair arrives after EC (59.2 fJ per cycle on
+average in the early order, 61.9 fJ with B late). At ff the 1 us cycle gives
 NED 2.97 %, NSD 0.74 % and an input spread of 1.43 % of its 1063 fJ per cycle,
 so the 4 ns cycle sets the energy figures there, while the two delay spreads
 (79.8 and 51.8 ps against 70.6 and 37.2 ps) come from the long cycle. The
