@@ -20,14 +20,14 @@ first cells are the well tap `sc16_tap_1` and the dual-rail full adder
 | `mag/` | Magic layouts; `mag/draw/` holds the Magic scripts that write the generated ones |
 | `lef/` | committed LEF abstracts, rebuilt and compared on every run |
 | `tech/` | site LEF, Magic and KLayout build scripts, placement helpers |
-| `bench/` | Tcl packages of the SPICE benches (energy statistics, partner capacitance table) and the partner lists in `bench/partners/` |
+| `bench/` | the energy bench of the sign-off run, Tcl packages of the SPICE benches (energy statistics, partner capacitance table) and the partner lists in `bench/partners/` |
 | `signoff/` | sign-off configuration, the locked limits and the open items |
 | `tests/` | tcltest suites, `tests/cases/`, `tests/fixtures/`, `tests/faults/` |
 | `doc/` | design notes, the schematic study in `doc/study/`, the design review table |
 
 ## Commands
 
-    make          # GDS, LEF and DRC reports of every cell and the redrawn layouts, under build/
+    make          # GDS, LEF, DRC reports, redrawn layouts and the capacitance table, under build/
     make test     # the tcltest suites, then the sign-off run
     make captable # capacitance of every net of sc16_dpfa_1 beside its partner (doc/captable.md)
 
@@ -36,7 +36,9 @@ build, and the sign-off compares them with the committed `.mag` files. The
 draw is deterministic (Magic's timestamp is pinned), and the first line after
 the header of a generated `.mag` names its script. After a change to a draw
 script, `make draw` copies the redrawn layouts over the committed ones and
-`make views` does the same for the rebuilt LEF. `make extract` writes the
+`make views` does the same for the rebuilt LEF and for the capacitance table
+of sc16_dpfa_1 (`doc/sc16_dpfa_1_captable.md`), which the sign-off also
+compares with the rebuilt one. `make extract` writes the
 extracted netlists (`build/extracted/CELL.spice`) through `signoff extract`.
 CI runs `.ci/run`, which checks the tools, installs what is missing and calls
 `make test`.
