@@ -438,10 +438,11 @@ test hand-calculation {bench on a cell of known charges} -setup {
 # The driver charge less the pin charge must depend only on the edges of the
 # driver's own rail (a swapped rail would move it by a whole rail charge), and
 # the bench's input spread must agree with the spread of the pin charge.
+# on the study's base network, whose input spread is large enough to compare
 test pin-charge {driver-supply spread against the pin charge} -setup {
     set folder [file join [temporaryDirectory] energy_pins]
 } -body {
-    set output [exec tclsh [file join $root tests cases energy_pin_charge.tcl] [file join $root cdl sc16_dpfa_1.cdl] $folder 2>@1]
+    set output [exec tclsh [file join $root tests cases energy_pin_charge.tcl] [file join $root doc study dpfa_v0.cdl] $folder 2>@1]
     set figures [dict create]
     foreach line [split $output \n] {
         if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {

@@ -126,58 +126,58 @@ the start of the cycle to the spacer after a cycle with that rail high, and
 from the rail's rise to the end of a cycle in which it rises. Driver charge
 less pin charge is then the drivers' own charge, grouped by whether the rail
 fell and rose in the cycle. A swapped rail would shift a group by a whole rail
-charge (6 to 10 fC). The test runs it on the schematic and requires the groups
+charge (6 to 10 fC). The test runs it on the study's base network, whose input spread is large enough to compare, and requires the groups
 to stay within 0.6 fC and the two spreads to agree within 25 %.
 
 | netlist | input spread from the drivers, fJ | spread of the pin charge times VDD, fJ | worst spread of the drivers' own charge in a group, fC |
 |---|---|---|---|
-| `cdl/sc16_dpfa_1.cdl` | 6.53 | 5.42 | 0.31 |
-| extraction | 9.70 | 9.29 | 0.20 |
+| `doc/study/dpfa_v0.cdl`, the base network | 6.81 | 5.71 | 0.34 |
+| extraction of the V3t layout | 8.78 | 8.67 | 0.15 |
 
 The drivers' own charge turned out not to be quite independent of the cell's
-state, by up to 0.3 fC per rail, so the two spreads differ by 4 % on the
-extraction and by 17 % on the schematic, whose input pins carry less charge.
+state, by up to 0.3 fC per rail, so the two spreads differ by 1 % on the
+extraction and by 16 % on the base schematic, whose input pins carry less charge.
+On the V3t schematic both spreads are below 0.2 fJ, too small to compare.
 
 ## Results
 
-These come from `signoff sim signoff/sc16.toml energy` on the layout that is
-landed in this branch (base network with split feet, not yet V3t), and from
-the same command with `--schematic`.
+The extracted rows come from the whole sign-off run of the V3t layout
+(`signoff run signoff/sc16.toml`, SIGNOFF OPEN), and the schematic rows from
+`signoff sim signoff/sc16.toml energy --schematic` on the same commit.
 
 | figure | tt 25 C | ss 125 C | ff 125 C | limit |
 |---|---|---|---|---|
-| `dpfa_ned_pct` | 10.10 | 10.52 | 10.42 | 3 |
-| `dpfa_nsd_pct` | 2.48 | 2.54 | 2.56 | 1 |
+| `dpfa_ned_pct` | 2.72 | 2.81 | 2.61 | 3 |
+| `dpfa_nsd_pct` | 0.635 | 0.661 | 0.604 | 1 |
 | `fa1_ned_pct` | 101.1 | 101.2 | 101.2 | |
 | `fa1_nsd_pct` | 79.5 | 79.0 | 77.9 | |
-| `dpfa_ned_over_fa1` | 0.100 | 0.104 | 0.103 | 1 |
-| `dpfa_nsd_over_fa1` | 0.031 | 0.032 | 0.033 | 1 |
-| `dpfa_input_spread_pct` | 5.97 | 5.69 | 6.18 | 1 |
-| `dpfa_ec_to_co_spread_ps` | 72.4 | 102.6 | 79.8 | |
-| `dpfa_es_to_s_spread_ps` | 38.7 | 64.1 | 51.8 | |
-| `dpfa_energy_fj` | 221.4 | 230.4 | 235.5 | |
+| `dpfa_ned_over_fa1` | 0.027 | 0.028 | 0.026 | 1 |
+| `dpfa_nsd_over_fa1` | 0.008 | 0.008 | 0.008 | 1 |
+| `dpfa_input_spread_pct` | 3.36 | 3.21 | 3.31 | 1 |
+| `dpfa_ec_to_co_spread_ps` | 88.1 | 136.1 | 86.5 | |
+| `dpfa_es_to_s_spread_ps` | 17.2 | 19.2 | 15.8 | |
+| `dpfa_energy_fj` | 274.1 | 283.5 | 284.6 | |
 | `fa1_energy_fj` | 25.9 | 26.3 | 27.4 | |
 
-The extracted cell misses NED, NSD and the input spread at every corner, and
-those rows stay open. The worst order for NED is late A or late B, and for NSD
-late CI or late B. The input spread is larger across the orders than within
-one (9.8 fJ in the early order at tt against 13.2 fJ over all four), because
-the drivers draw more when a pair arrives after EC (59.2 fJ per cycle on
-average in the early order, 61.9 fJ with B late). At ff the 1 us cycle gives
-NED 2.97 %, NSD 0.74 % and an input spread of 1.43 % of its 1063 fJ per cycle,
-so the 4 ns cycle sets the energy figures there, while the two delay spreads
-(79.8 and 51.8 ps against 70.6 and 37.2 ps) come from the long cycle. The
-delay spread over the orders is set by the late pairs, which are measured from
-their own edge rather than from EC. Within the early order EC to CO spreads by
-47 ps at tt.
+NED, NSD and both ratios to fa_1 hold at every corner, and the input spread
+misses. NED is worst with CI or B late (2.72 % at tt, 2.81 % at ss), and the
+early order gives 2.63 %, 2.75 % and 2.61 %. The input energy spreads by
+8.7 fJ within the early order at tt and by 9.2 fJ over all four, so the late
+pairs add little. Within one order the EC to CO delay spreads by 12 to 27 ps
+and the ES to S delay by 12 to 18 ps. The printed delay spreads are larger
+because a late pair is timed from its own edge. At ff the 1 us cycle gives
+NED 0.98 %, NSD 0.28 % and an input spread of 8.8 fJ on 1210 fJ per cycle, of
+which about 925 fJ is leakage, so the 4 ns cycle sets every figure there.
 
 | figure, schematic | tt 25 C | ss 125 C | ff 125 C |
 |---|---|---|---|
-| `dpfa_ned_pct` | 5.40 | 5.37 | 5.38 |
-| `dpfa_nsd_pct` | 1.69 | 1.67 | 1.70 |
-| `dpfa_input_spread_pct` | 4.67 | 4.26 | 5.25 |
-| `dpfa_energy_fj` | 152.9 | 158.9 | 164.0 |
+| `dpfa_ned_pct` | 0.068 | 0.070 | 0.208 |
+| `dpfa_nsd_pct` | 0.013 | 0.016 | 0.054 |
+| `dpfa_input_spread_pct` | 0.33 | 0.30 | 0.34 |
+| `dpfa_energy_fj` | 171.1 | 177.9 | 182.5 |
 
-On the extraction the three corners take 92, 81 and 150 s of ngspice on one
-core each (tt, ss, ff), 5.4 CPU-minutes together, and on the schematic
-3.5 CPU-minutes.
+On the extraction the sign-off run took about 10 minutes of wall time on
+this machine with the three corners in parallel, beside other jobs, and
+`signoff sim` of the bench alone 4 min 52 s wall and 10 CPU-minutes. The
+schematic is the same network, so every figure above the schematic's comes
+from the layout (`doc/sc16_dpfa_1.md`).
