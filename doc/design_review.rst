@@ -1,9 +1,10 @@
 Design review
 =============
 
-Two reviews of the plan found the cases below. The first was made before any
-design work, from the statement of work and the plan alone, and the second
-from the plan and the specification. Each finding is a failing case that was
+Three reviews of the plan found the cases below. The first was made before
+any design work, from the statement of work and the plan alone, the second
+from the plan and the specification, and the third after the first layout,
+on the change of the energy-balance plan. Each finding is a failing case that was
 worked through, with the fix taken and the test or run that covers it. Where the part
 is not built yet, the last column names the work that will cover it, and the
 item is open in ``signoff/pending``.
@@ -28,10 +29,11 @@ First review
      - Internal-node state and charge balance became the first design study,
        on all 64 ordered input transitions. The limits stay at NED 3 % and
        NSD 1 %.
-     - Schematic comparison of the internal-node variants in
-       ``doc/study/README.md``; the energy bench and the study on the
-       extracted layout are the energy-balance issue (rows
-       ``sc16:spec:dpfa_ned*`` and ``sc16:spec:dpfa_nsd*`` open).
+     - Energy bench of the sign-off on the extracted V3t layout, all 64
+       transitions in four data orders at every CI corner: NED 2.61 to
+       2.81 %, NSD 0.60 to 0.66 % (whole sign-off run, rows ``dpfa_ned`` and
+       ``dpfa_nsd`` met). The variants are compared in
+       ``doc/study/README.md``.
    * - R2
      - At ff, 125 C a full and a half-width keeper both hold the node at
        1.79 V against 62 nA of leakage, so a DC hold test cannot see the
@@ -48,7 +50,10 @@ First review
      - serious
      - The extra-met1 fault is sized to at least 3 fF by extraction, with the
        hand calculation in the patch.
-     - Extra-met1 fault, energy-balance issue.
+     - Fault ``dpfa_extra_met1``: a met1 strip under the VPWR rail adds
+       4.3 fF to S_T by extraction (3.5 fF by hand), and NED rises to 8.2 to
+       8.5 %, so ``spec:dpfa_ned`` fails and the fault is caught (whole
+       sign-off run).
    * - R4
      - Row 2's carry is armed by E2 before its B pair arrives, so a model with
        evaluate arcs only, a ``legal`` that forbids EC low with ES high, or a
@@ -170,8 +175,9 @@ as the shortest simulation that shows it.
      - serious
      - The benches return every pair to the spacer in precharge and apply one
        pair after the evaluate edge, each pair in turn, and judge the worst.
-     - Energy and hold benches, energy-balance issue (rows
-       ``sc16:spec:dpfa_ned*`` and ``sc16:spec:dpfa_hold_*`` open).
+     - The energy bench runs the early order and each pair late in turn and
+       judges the worst (NED worst with B or CI late, 2.72 % at tt). The hold
+       bench is not written yet (``sc16:spec:dpfa_hold_*`` open).
    * - C3
      - The chain stage ``sc16_dpdly_1`` has one fixed input combination. If
        it is a fast one, a slow sum followed by a slow carry in the block
@@ -198,17 +204,82 @@ as the shortest simulation that shows it.
        B_F draw 13.6 and 14.1 fC. The lines of a pair are mirror images but
        lie on different levels with different neighbours and stub lengths.
      - serious
-     - None in this issue. The energy bench is to drive each input rail from
-       an identical inverter and count that charge, and the layout is to give
-       the rails of each pair the same surroundings.
-     - Still open, under ``sc16:spec:dpfa_input_spread*`` (energy-balance
-       issue), the row that the specification gained for this case.
+     - The energy bench drives each input rail from an identical inverter and
+       counts that charge. The layout matches the rails of a pair only in
+       part: they lie on adjacent li1 levels, and a twist at the centre line
+       or a shield between pairs needs a channel level that the V3t layout
+       does not have free.
+     - Energy bench, row ``dpfa_input_spread``: missed at 3.21 to 3.36 %
+       against 1 %, listed in ``signoff/pending``. The A rails now differ by
+       0.83 fF and the B rails by 0.18 fF (``doc/sc16_dpfa_1_captable.md``),
+       and most of the spread comes from A_F and B_T running side by side.
+
+Energy-balance review
+---------------------
+
+The change of plan after the first layout (the V3t network, matched partner
+nodes and a locked row on the input rails) was reviewed once more by reading
+and hand calculation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - E1
+     - A per-pair difference of mean driver charges reads zero when each
+       rail's charge depends on the other operands, about 1 fC (0.85 %) on
+       the base carry network.
+     - serious
+     - The input row is the spread of the summed driver energy per cycle
+       over the transitions and orders. Per-pair charges stay a diagnostic.
+     - Energy bench, ``dpfa_input_spread_pct`` (3.21 to 3.36 %, missed)
+       beside ``dpfa_charge_*_fc``, whose pairs differ by at most 0.25 fC.
+   * - E2
+     - One pair passing at 0.95 % while all three skew the same way gives
+       2.85 % between 0 0 0 and 1 1 1.
+     - serious
+     - The spread sums all pairs in one cycle.
+     - Energy bench, the same figure. In the early order at tt the drivers
+       draw 65 fJ when A = 0 and B = 1, and 68 to 72 fJ for the other A B
+       values, because A_F and B_T couple on li1.
+   * - E3
+     - No input row for ``sc16_dpand2_1``, whose operand pairs each drive
+       four gates in the block.
+     - serious
+     - Locked row ``dpand2_input_spread``.
+     - ``sc16_dpand2_1`` is not drawn yet (``sc16:spec:dpand2_input_spread*``).
+   * - E4
+     - Charge per cycle cannot see data-dependent current timing. EC to CO
+       spreads over 26 ps on the base network.
+     - moderate
+     - The energy bench reports the spread of the evaluate-to-rail delays.
+     - Energy bench, ``dpfa_ec_to_co_spread_ps`` and
+       ``dpfa_es_to_s_spread_ps``. Within the early order EC to CO spreads by
+       11.6 to 18.6 ps and ES to S by 14.4 to 17.9 ps over the corners. The
+       printed figures (86 to 136 ps) are larger because a late pair is timed
+       from its own edge.
+   * - E5
+     - Partners matched in capacitance differ in leakage. With a 500 ns
+       evaluate phase at ff, 125 C, more than about 2.8 nA of difference
+       exceeds 1 % of the cycle energy.
+     - serious if that large
+     - The bench runs a 1 us cycle with a 500 ns evaluate phase at ff, 125 C
+       and reports the worse period. Each ``dc`` node has an off nfet to
+       VGND, as its ``cc`` partner has its CI device.
+     - Energy bench at ff, 125 C: the 1 us cycle gives NED 0.90 to 0.98 %
+       and NSD 0.26 to 0.28 % on 1210 fJ per cycle, below the 4 ns figures
+       (2.61 %, 0.60 %).
 
 Fault draw
 ----------
 
 Fourteen single faults were drawn at random (seed 7129) in copies of the
-landed ``sc16_dpfa_1`` layout and schematic: deleted cuts, moved or swapped
+first ``sc16_dpfa_1`` layout and schematic: deleted cuts, moved or swapped
 labels, narrowed devices, changed widths and thresholds, and added metal. The
 sign-off caught twelve. Two survived, and a third (the met1 stub) was caught
 only because the committed LEF no longer matched, and survives once the LEF
@@ -216,8 +287,8 @@ is refreshed with ``make views``. The three changes are kept as cases in
 ``tests/cases/``, each a patch of the draw script, and
 ``tests/cases/draw_case.sh PATCH`` redraws the cell with one of them in a copy
 of the project, refreshes the committed layout and LEF there, and runs the
-drawn checks. All three still pass every drawn check, so they stay listed as
-``brief:miss:`` rows. The figures come from the sign-off's extraction in
+drawn checks. All three still pass every drawn check, on the first layout
+and again on the V3t layout, so they stay listed as ``brief:miss:`` rows. The figures come from the sign-off's extraction in
 those copies and from the contact and sheet resistances in the kit's Magic
 technology file.
 
@@ -231,8 +302,9 @@ technology file.
      - fix, or reason for none
      - covered by
    * - D1
-     - One of the 40 li1-to-met1 cuts of the VPWR rail removed
-       (``draw_vpwr_cut.patch``).
+     - One of the li1-to-met1 cuts of the VPWR rail removed
+       (``draw_vpwr_cut.patch``), one of 40 on the first layout and of 54 on
+       the V3t layout.
      - none
      - None needed. The li1 under the rail carries the current 0.46 um to
        the next cut on each side, about 35 ohm each way (12.8 ohm per
@@ -241,11 +313,13 @@ technology file.
        drawn per cycle, which the energy rows judge, does not change.
      - Nothing sees it; ``brief:miss:draw_vpwr_cut`` stays listed.
    * - D2
-     - One of the two diffusion contacts on the VGND side of the left sum
-       foot nfet removed (``draw_foot_contact.patch``).
+     - One of the two diffusion contacts of the first VGND region of the
+       nfet row removed (``draw_foot_contact.patch``). On the first layout
+       that region fed the left carry and sum feet, and on the V3t layout it
+       is the region on the centre line shared by the two carry feet.
      - minor
-     - None yet. At 185 ohm a contact, the shared VGND column of the left
-       carry and sum feet gains about 92 ohm. In a stack of four 0.65/0.15 um
+     - None yet. At 185 ohm a contact, the VGND column under the feet gains
+       about 92 ohm. In a stack of four 0.65/0.15 um
        nfets discharging 12 fF at tt, 92.5 ohm under the foot moves the
        50 % fall time from 154.4 to 156.7 ps (1.5 %), so the true side
        evaluates a few ps later. The charge per cycle does not change. The
@@ -255,15 +329,17 @@ technology file.
        resistance.
      - Nothing sees it; ``brief:miss:draw_foot_contact`` stays listed.
    * - D3
-     - A 2.1 x 0.17 um met1 stub on S_T (``draw_sum_stub.patch``). S_T goes
-       from 2.569 to 2.678 fF of wiring, while S_F stays at 2.570 fF.
+     - A 2.1 x 0.17 um met1 stub on S_T (``draw_sum_stub.patch``). On the
+       first layout S_T went from 2.569 to 2.678 fF of wiring against
+       2.570 fF on S_F, and on the V3t layout from 2.046 to 2.165 fF against
+       2.044 fF.
      - minor
-     - None yet. The extra 0.11 fF is 0.20 fC on the cycles where S_T rises,
-       about 0.16 % of the 222 fJ (123 fC) per cycle that the review's bench
-       measured, so NED moves by at most about 0.16 % against its 3 % limit.
-       The energy rows cannot fail on it, which is why the specification's
-       extra-met1 fault is sized at 3 fF (finding R3). The clean cell's sum rails match to
-       1 aF, so a pair-capacitance check of the extracted netlist would see
-       it.
-     - Nothing sees it yet; ``brief:miss:draw_sum_stub`` stays listed until
-       the energy-balance issue adds a pair-capacitance report.
+     - None yet. The extra 0.12 fF is 0.22 fC on the cycles where S_T rises,
+       about 0.14 % of the 274 fJ per cycle of the V3t cell at tt, so NED
+       moves by at most about 0.14 % against its 3 % limit. The energy rows
+       cannot fail on it, which is why the specification's extra-met1 fault
+       is sized at 3 fF (finding R3). The clean cell's sum rails match to
+       2 aF, and the capacitance table of the extracted netlist
+       (``doc/sc16_dpfa_1_captable.md``) shows the stub as a 0.12 fF pair
+       difference, but nothing judges that table.
+     - Nothing fails on it; ``brief:miss:draw_sum_stub`` stays listed.

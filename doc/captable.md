@@ -33,37 +33,22 @@ A partner list is a Tcl file with one `pair` per line and a `single` line for
 the nets shared by both sides.
 
     pair dco_t dco_f
-    pair cc1 cc0
-    single EC ES cm
+    pair cm dm
+    single EC ES cfoot sfoot
 
-| file | network | pairs |
-|---|---|---|
-| `bench/partners/sc16_dpfa_1.tcl` | base, as drawn today, feet split | the mirror pairs of the layout, `cm` single |
-| `bench/partners/sc16_dpfa_1_v3t.tcl` | V3t (`doc/study/dpfa_v3t.cdl`) | `cx1`/`cx0`, `cc1`/`dc1`, `cc0`/`dc0`, `cm`/`dm`, `sc1`/`sc0`, `sp0`/`sp1`, feet single |
+`bench/partners/sc16_dpfa_1.tcl` holds the V3t network of `cdl/sc16_dpfa_1.cdl`:
+the rails of every input and output, the two dynamic nodes of each network,
+and the internal pairs `cx1`/`cx0`, `cc1`/`dc1`, `cc0`/`dc0`, `cm`/`dm`,
+`sc1`/`sc0` and `sp0`/`sp1`, with the feet single.
 
-Both lists also pair the rails of every input and output and the two dynamic
-nodes of each network. When the layout moves to V3t, the second file replaces
-the first. Until then the V3t list fails on today's netlist, because `dm`,
-`dc1`, `dc0`, `cfoot` and `sfoot` do not exist there.
-
-The V3t pairs were checked at switch level with `captable::check_complements`
-(case `complements-v3t` of `tests/captable.test`). With EC and ES high, each
-nfet conducts when its input rail is high, and a node falls when it is
+The pairs were checked at switch level with `captable::check_complements`
+(case `complements-schematic` of `tests/captable.test`). With EC and ES high,
+each nfet conducts when its input rail is high, and a node falls when it is
 connected to VGND. For all eight values of A B CI, exactly one node of every
-internal pair falls, and `cfoot` and `sfoot` always fall, so every partner
-claim of the V3t list holds. For 0 1 1 the falling carry nodes are `cc1`,
-`cx1`, `dm` and `dc0`, as in `doc/study/README.md`. On today's network the
-same check shows that `cc1` and `cc0` both fall for 0 0 0, 0 0 1, 1 1 0 and
-1 1 1, that both feet of each network fall in every cycle and that `cm` falls
-for some values only. The mirror pairs of today's layout are therefore matched
-in capacitance without being complements.
-
-Note that the V3t pairs `cc1`/`dc1` and `cc0`/`dc0` are not matched by the
-schematic. Each `cc` node carries the diffusion of its CI device, which the
-`dc` node lacks. From the schematic alone (no diffusion areas), the table puts
-`cc1` 0.315 fF above `dc1` (29 % of the `cc1` device load), and the
-drawn diffusion will add to that. The off nfet on each `dc` node that the study
-proposes would close this gap.
+internal pair falls, and `cfoot` and `sfoot` always fall. For 0 1 1 the
+falling carry nodes are `cc1`, `cx1`, `dm` and `dc0`, as in
+`doc/study/README.md`. The off nfet on each `dc` node gives it the diffusion
+of the CI device of its `cc` partner.
 
 ## Components
 
@@ -102,34 +87,19 @@ gate at 0 V.
 
 ## sc16_dpfa_1 as drawn
 
-From `make captable` on the layout of today, base network with split feet.
-
-| pair | total fF | partner total fF | difference fF | difference % |
-|---|---|---|---|---|
-| A_F over A_T | 9.583 | 9.005 | 0.578 | 6.03 |
-| B_F over B_T | 8.789 | 8.514 | 0.275 | 3.12 |
-| CI_T over CI_F | 3.705 | 3.703 | 0.003 | 0.07 |
-| CO_T, CO_F | 10.760 | 10.760 | 0.000 | 0.00 |
-| S_F over S_T | 10.650 | 10.649 | 0.001 | 0.01 |
-| dco_t over dco_f | 8.873 | 8.873 | 0.001 | 0.01 |
-| ds_t over ds_f | 7.541 | 7.535 | 0.006 | 0.08 |
-| cfoot_t, cfoot_f | 0.974 | 0.974 | 0.000 | 0.00 |
-| cc1, cc0 | 2.884 | 2.884 | 0.000 | 0.00 |
-| cx0, cx1 | 2.709 | 2.709 | 0.000 | 0.01 |
-| sfoot_t, sfoot_f | 0.973 | 0.973 | 0.000 | 0.00 |
-| sc1 over sc0 | 2.769 | 2.767 | 0.002 | 0.05 |
-| sp0 over sp1 | 6.350 | 6.210 | 0.140 | 2.20 |
-
-The largest mismatch is on the A pair, 0.578 fF (6.03 %), all of it wiring.
-The B pair is the next one, and both pairs are heavier on the F rail, the
-same skew as case C4 of the design review. Inside the cell only `sp0` and
-`sp1` differ by more than 0.01 fF. Their wiring differs by 0.14 fF, beside a
-coupling of 1.474 fF between them. The S_T wiring of 2.569 fF against 2.570 fF
-on S_F is the figure that `signoff/pending` quotes for the sum-stub case.
+`make` writes the table of the landed layout to
+`build/captable/sc16_dpfa_1.md`, and `doc/sc16_dpfa_1_captable.md` is the
+committed copy (`make views`), which the sign-off compares with the rebuilt
+one. On the V3t layout the mirror pairs agree within 0.01 fF. The largest
+differences are on the A pair (A_F 0.830 fF above A_T), on `sp0` (0.693 fF
+above `sp1`), on `cc1` and `cc0` (0.36 fF above `dc1` and `dc0`) and on `dm`
+(0.224 fF above `cm`). `doc/sc16_dpfa_1.md` explains why capacitance per node
+is only part of the energy balance.
 
 ## Check against ngspice
 
-`tests/cases/captable_node_cap.tcl` flattens the extracted netlist into an
+The table was compared once with ngspice, on the extracted netlist of the
+first layout (base network with split feet). `tests/cases/captable_node_cap.tcl` flattens the extracted netlist into an
 ngspice deck and holds every net with its own voltage source. VPWR and VPB
 are at 1.8 V and every other net is at 0 V, so every nfet is off. Each net
 under test gets an AC source of 1 V at 1 MHz, and its current gives the

@@ -35,92 +35,115 @@ before every input pair it reads has left the spacer.
 
 ## Circuit
 
-The carry network is one shared decision diagram with CI next to the feet, B in
+The carry network is one shared decision diagram with CI next to the foot, B in
 the middle and A at the dynamic nodes. The sum network is a differential XOR3
-tree of the data rails. Every path from a foot to a dynamic node passes three
-input devices, one of each pair. Each rail side of a network has a foot of its
-own (`cfoot_t`, `cfoot_f`, `sfoot_t`, `sfoot_f`), which lets the layout mirror
-the two sides exactly. The study below shows that split feet keep some memory:
-the foot picked by the last CI is pulled up while CI is still valid after the
-evaluate edge falls, and is then left floating.
+tree of the data rails. Every path from the foot to a dynamic node passes
+three input devices, one of each pair. The network is the study's V3t
+(`doc/study/README.md`). Each internal node of the carry has a partner that
+falls exactly when it does not (`dm` for `cm`, `dc1` for `cc1`, `dc0` for
+`cc0`, and the mirror pairs `cx1`/`cx0`), and the sum's internal nodes pair up
+as `sc1`/`sc0` and `sp0`/`sp1`. A pfet precharges every internal node while
+its evaluate pin is low, so no node keeps a level from an earlier cycle. The
+two feet of each network share one node (`cfoot`, `sfoot`).
+
+The `dc` nodes carry an nfet whose gate and source sit on VGND. It stands for
+the CI device that every `cc` node has, so the partners see the same
+diffusion and the same off device to ground when they are held (review
+finding E5). `cm`, `dm`, `sp0` and `sp1` cross the centre line of the layout,
+and each has one precharge pfet in each half.
 
 | device | W/L (um) | count |
 |---|---|---|
-| network and foot nfet_01v8 | 0.65/0.15 | 26 |
-| precharge pfet_01v8 | 0.42/0.15 | 4 |
+| network and foot nfet_01v8 | 0.65/0.15 | 32 |
+| off nfet_01v8 on `dc0`, `dc1` | 0.65/0.15 | 2 |
+| precharge pfet_01v8, dynamic nodes | 0.42/0.15 | 4 |
+| precharge pfet_01v8, internal nodes | 0.42/0.15 | 16 |
 | output inverter pfet_01v8 | 1.00/0.15 | 4 |
 | output inverter nfet_01v8 | 0.42/0.15 | 4 |
 | keeper pfet_01v8_hvt | 0.84/1.00 | 4 |
 
-That is 42 transistors, against 28 in `sky130_fd_sc_hd__fa_1`.
-
-## Internal nodes
-
-Internal nodes on the held side of a network keep whatever level the last
-cycles left, so the charge drawn in a cycle depends on the data. We compared
-ways of setting them each cycle at schematic level, tt, 25 C, on all 64 ordered
-input transitions, with all data before EC and with each pair in turn arriving
-150 ps after EC. `doc/study/README.md` has the benches, the commands and every
-row; the main ones are below.
-
-| variant | transistors | NED %, worst order | NSD %, worst order | mean fJ, data early |
-|---|---|---|---|---|
-| base, one foot per network | 40 | 4.94 | 1.58 | 153.4 |
-| base, feet split (this layout) | 42 | 5.25 | 1.63 | 152.7 |
-| precharge pfet on every internal node | 49 | 6.86 | 2.54 | 162.9 |
-| discharge nfet on every internal node in precharge | 53 | function fails | | |
-| complement nodes and internal precharge, feet on one node (V3t) | 60 | 0.62 | 0.29 | 169.7 |
-
-Precharging the internal nodes alone makes the cell worse, because the number
-of carry internal nodes that discharge still goes from two to four with the
-data, now from the full supply. V3t adds three partner nodes to the carry
-diagram, each always on the other side from `cm`, `cc1` or `cc0`, so exactly
-four carry nodes fall every cycle, and precharges every internal node. It
-reaches half of both limits (NED 1.5 %, NSD 0.5 %) in every data order with the
-most margin of the variants that do, and it is as fast as the base.
-
-The layout below still follows the base network with split feet. V3t adds six
-nfets and twelve pfets whose drains reach internal nodes of the nfet row, and
-whether it holds at the other two CI corners and after extraction is the work
-of the energy-balance study. The layout is redrawn to the network chosen there.
+That is 66 transistors, against 28 in `sky130_fd_sc_hd__fa_1`.
 
 ## Layout
 
 `mag/sc16_dpfa_1.mag` is written by the Magic script `mag/draw/sc16_dpfa_1.tcl`
 (`make draw`), and the sign-off checks on every run that the committed file is
 what the script draws today. The cell is mirror-symmetric about its vertical
-centre line. The left half holds the true side of every pair and the right half its mirror
-image, so the two dynamic nodes, the two output rails and the internal nodes of
-each pair see the same diffusion and wiring. The nodes shared by both sides
-(`cm` of the carry, `sp0` and `sp1` of the sum) sit on the centre line or are
-joined by a line that crosses it.
+centre line. The left half holds the true side of every pair and the right
+half its mirror image, so the dynamic nodes, the output rails and the mirror
+pairs of internal nodes see the same diffusion and wiring.
 
-All nfets sit in one row at the bottom of the cell and all pfets in one row at
-the top. The space between them is a routing channel. Gate inputs run on li1
-lines on seven levels of the pin grid (y = 1.53 to 3.57 um), reached from the
-gates by poly stubs, and internal nodes run on met2 lines, reached from the
-diffusion contacts by met1 stubs. Each evaluate pin drives its two feet and
-its two precharge pfets from one poly column that runs from the nfet row to
-the pfet row. Gates sit 0.48 um apart, so that poly contacts of neighbouring
-gates can sit on neighbouring levels.
+All nfets sit in one row at the bottom and all pfets in one row at the top.
+The carry feet share the VGND region on the centre line. In the first nfet
+island `cc1` and its partner's mirror `dc0`, and `cm` and `dm`, sit in
+matching places, and a second island joins `cc1` and `dc0` from its two ends,
+so that each partner has the same diffusion. The off nfet of `dc0` has its
+gate contact below the row, on the VGND rail. The sum foot sits under the
+`ds_t` precharge pfet and the output inverters under their pfets, so those
+gates are single poly columns.
 
-The two rails of an input pair cross the centre line on different levels. Their
-lines have the same length, but each has its own neighbours and its own stub
-lengths, so the two rails of a pair do not carry the same capacitance (case C4
-of the design review). EC lies between the A and B lines and ES
-between the B and CI lines, so that no two data pairs run side by side. The CI
-pair shares one level, each rail on its own half.
+The channel between the rows carries the data inputs on li1 (A_T, A_F, B_T,
+B_F and CI at y = 1.53 to 2.89 um) and ES at 3.23 um. EC runs on li1 at
+3.88 um, just under the pfet row, because twelve of its pfet gates come down
+from the top. Internal nodes run on met2 lines, 0.34 um apart from
+0.85 um, reached by met1 risers from the diffusion contacts. Where an nfet and
+a pfet contact of two nets line up, the net of the nfet sits at least two
+levels lower, so that their risers never meet. The lines of `cm` and `dm`, and
+of `sp0` and `sp1`, are drawn equally long.
 
 | figure | sc16_dpfa_1 | sky130_fd_sc_hd__fa_1 | source |
 |---|---|---|---|
-| width x height (um) | 18.40 x 5.44 | 7.36 x 2.72 | LEF |
-| area (um2) | 100.1 | 20.0 | sign-off run, lvs figure `sc16_dpfa_1.area_um2` |
-| transistors | 42 | 28 | schematics |
+| width x height (um) | 24.84 x 5.44 | 7.36 x 2.72 | LEF |
+| area (um2) | 135.1 | 20.0 | sign-off run, lvs figure `sc16_dpfa_1.area_um2` |
+| transistors | 66 | 28 | schematics |
 
-The area is five times that of `fa_1` and misses the 50 um2 stretch bound of
-the specification (row `dpfa_area`, which the sign-off run prints as missed at
-114.4 um2 over the cell's bounding box with its n-well). The width is set by
-the 30 nfets in a single row. A second nfet row would halve it, but then the
-gates of the lower row cannot reach the channel, and the seven input lines and
-the node lines no longer fit in the 5.44 um height. That compaction is left
-for a later layout.
+The first layout (base network, 42 transistors) was 18.40 um wide, 100.1 um2.
+The V3t network adds 24 devices, and the new ones are mostly 0.42 um pfets,
+which fill the pfet row that the first layout left nearly empty. The width is
+now set by the pfet row. The cell misses the 50 um2 stretch bound of the
+specification (row `dpfa_area`, 153.6 um2 over the bounding box with its
+n-well). A smaller cell needs a second row of devices and another way to
+bring the inputs to the gates, which is left for a later layout.
+
+## Energy balance
+
+The energy bench of the sign-off (`doc/energy_bench.md`) runs the extracted
+cell through all 64 ordered input transitions at every corner, in four data
+orders, with identical inverters on every input rail. The figures below are
+from the whole sign-off run of this layout. The rows `dpfa_ned`, `dpfa_nsd`,
+`dpfa_ned_vs_fa1` and `dpfa_nsd_vs_fa1` hold, and `dpfa_input_spread` misses.
+
+| figure | tt 25 C | ss 125 C | ff 125 C | limit |
+|---|---|---|---|---|
+| NED %, worst order | 2.72 | 2.81 | 2.61 | 3 |
+| NSD %, worst order | 0.64 | 0.66 | 0.60 | 1 |
+| NED over fa_1 | 0.027 | 0.028 | 0.026 | 1 |
+| NSD over fa_1 | 0.008 | 0.008 | 0.008 | 1 |
+| input spread % | 3.36 | 3.21 | 3.31 | 1 |
+| mean energy fJ, sc16_dpfa_1 | 274.1 | 283.5 | 284.6 | |
+| mean energy fJ, fa_1 | 25.9 | 26.3 | 27.4 | |
+| EC to CO spread ps, early order | 11.7 | 18.6 | 11.6 | |
+| ES to S spread ps, early order | 15.8 | 17.9 | 14.4 | |
+
+On its schematic the same network gives NED 0.07 to 0.21 %, NSD 0.01 to
+0.05 % and an input spread of 0.30 to 0.34 % over the three corners, so the
+layout sets every figure of the table. We aimed at NED 1.5 % and NSD 0.5 %
+after extraction and did not reach it.
+
+`doc/sc16_dpfa_1_captable.md` lists the capacitance of every net beside its
+partner, written by `bench/captable.tcl` from the extracted netlist. The mirror
+pairs agree within 0.01 fF. The partners that the mirror does not match differ
+more: `sp0` is 0.69 fF above `sp1`, `cc1` 0.36 fF above `dc1`, `dm` 0.22 fF
+above `cm`, and A_F 0.83 fF above A_T.
+
+Capacitance per node is not the whole story. Runs of the study bench on the
+extracted netlist (`doc/study/README.md`) show that a held internal node, which
+floats once its pfet is off, is pulled down during evaluation by the lines of
+falling nodes next to it, by up to 0.6 V, and the next precharge puts that
+charge back. Which neighbours fall depends on the data, so the coupling
+between lines matters as much as the total. Moving single met2 lines changed
+NED at tt between 2.7 and 3.9 %. The same holds for the inputs: A_F and B_T
+run side by side on li1 and couple by about 1.6 fF, so the drivers draw about
+5 fJ more when only one of the two rises, and that is most of the input
+spread. A layout that reaches the aim needs partner lines with the same
+neighbours, and input pairs that do not run beside each other.

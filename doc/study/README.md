@@ -36,8 +36,8 @@ that follows 0 1 1 or 1 0 0 is about 149.7 fJ, against 155.5 fJ after 0 0 0,
 Every variant is a complete `sc16_dpfa_1` subcircuit with the base's ports.
 V0 to V3 are built on the schematic with one foot per network. While the study
 ran, the schematic in `cdl/` was changed to one foot per rail side, so V0 is
-kept here as `dpfa_v0.cdl`, and the current schematic and V3 on top of it were
-run as well.
+kept here as `dpfa_v0.cdl`, and that schematic (now `dpfa_split.cdl`) and V3 on
+top of it were run as well. The schematic in `cdl/` is now V3t as drawn.
 
 | file | change | transistors |
 |---|---|---|
@@ -48,8 +48,8 @@ run as well.
 | `dpfa_v3.cdl` | V1 plus three complement nodes on the carry, each with its own precharge pfet | 58 |
 | `dpfa_v3c.cdl` | V3 without the internal precharge of the sum tree | 54 |
 | `dpfa_v3n.cdl` | complement nodes only, no internal precharge | 46 |
-| current schematic | one foot per rail side (`cfoot_t`, `cfoot_f`, `sfoot_t`, `sfoot_f`) | 42 |
-| `dpfa_v3s.cdl` | V3 on the current schematic, feet split | 60 |
+| `dpfa_split.cdl` | one foot per rail side (`cfoot_t`, `cfoot_f`, `sfoot_t`, `sfoot_f`) | 42 |
+| `dpfa_v3s.cdl` | V3 on `dpfa_split.cdl`, feet split | 60 |
 | `dpfa_v3t.cdl` | as V3s with the two feet of each network on one node | 60 |
 
 The complement nodes give every carry internal node whose side depends on the
@@ -104,7 +104,7 @@ shown.
     tclsh doc/study/energy_study.tcl doc/study/dpfa_v3n.cdl doc/study/dpfa_v3c.cdl
     tclsh doc/study/energy_study.tcl -junctions doc/study/dpfa_v3.cdl
     tclsh doc/study/energy_study.tcl -delay doc/study/dpfa_v0.cdl
-    tclsh doc/study/energy_study.tcl cdl/sc16_dpfa_1.cdl doc/study/dpfa_v3s.cdl
+    tclsh doc/study/energy_study.tcl doc/study/dpfa_split.cdl doc/study/dpfa_v3s.cdl
     tclsh doc/study/energy_study.tcl doc/study/dpfa_v3t.cdl
 
 | variant | transistors | data order | NED % | NSD % | mean fJ | function ok |
@@ -125,8 +125,8 @@ shown.
 | V3n `dpfa_v3n` | 46 | worst late (A) | 2.59 | 0.73 | 155.2 | yes |
 | V3 with junctions | 58 | early | 0.83 | 0.41 | 200.2 | yes |
 | V3 with junctions | 58 | worst late (B) | 0.88 | 0.42 | 202.1 | yes |
-| current schematic | 42 | early | 4.74 | 1.63 | 152.7 | yes |
-| current schematic | 42 | worst late (A) | 5.25 | 1.41 | 151.5 | yes |
+| `dpfa_split` | 42 | early | 4.74 | 1.63 | 152.7 | yes |
+| `dpfa_split` | 42 | worst late (A) | 5.25 | 1.41 | 151.5 | yes |
 | V3s `dpfa_v3s` | 60 | early | 1.50 | 0.55 | 167.8 | yes |
 | V3s `dpfa_v3s` | 60 | worst late (B) | 1.56 | 0.56 | 169.5 | yes |
 | V3t `dpfa_v3t` | 60 | early | 0.55 | 0.26 | 169.7 | yes |
@@ -164,7 +164,7 @@ step.
 
 ## Recommendation
 
-We recommend V3t (`dpfa_v3t.cdl`, 60 transistors) for the current schematic,
+We recommend V3t (`dpfa_v3t.cdl`, 60 transistors) for the split-feet schematic,
 or V3 (`dpfa_v3.cdl`, 58 transistors) if the cell goes back to one foot device
 per network. Both stay near a fifth of the NED limit and under a third of the NSD
 limit in every order, and the junction estimate leaves margin for layout. V3c
@@ -206,3 +206,46 @@ For comparison, V0 (fourth command) takes 225.0 to 250.8 ps to the carry and
 carry and 234 ps to the sum, 520 ps at worst for the same four combinations.
 V3t is faster than V3, most likely because its two feet in parallel double the
 foot width.
+
+## After layout
+
+V3t is drawn, with two additions that the layout needs. Each `dc` node has an
+off nfet to VGND in place of the CI device of its `cc` partner, and `cm`,
+`dm`, `sp0` and `sp1`, which cross the centre line, have one precharge pfet in
+each half. That schematic (`cdl/sc16_dpfa_1.cdl`, 66 transistors) gives NED
+0.07, 0.07 and 0.21 % and NSD 0.01, 0.02 and 0.05 % at tt, ss 125 C and
+ff 125 C on the energy bench of the sign-off, run with `--schematic`
+(`doc/energy_bench.md`). After extraction the same bench gives NED 2.6 to
+2.8 % and NSD 0.60 to 0.66 %.
+
+All of the difference comes from the layout, and most of it from coupling
+between lines rather than from the capacitance of single nodes. A held
+internal node floats once its pfet turns off, and the lines of the falling
+nodes next to it pull it down during evaluation. In a three-cycle run of the
+first draw (1 1 1 after a warm-up, tt) `dm`, `dc0`, `dc1` and `cx0` ended the
+evaluation at 1.23, 1.19, 1.59 and 1.63 V, while on the schematic they stay at
+1.8 V or above. The next precharge puts that charge back, and which
+neighbours fall depends on the data. That run, and a split of the supply
+charge over the 28 pfets of the cell, were probes and are not committed.
+
+The met2 lines of the internal nodes were then moved a few at a time, keeping
+the rule that lets the risers pass each other. Each draw was extracted and
+run with `tclsh doc/study/energy_study.tcl -orders early` on its netlist. The
+intermediate draws are not committed, and the last row is the landed layout.
+
+| met2 lines moved | NED %, tt, early | NSD % |
+|---|---|---|
+| first draw | 3.89 | 0.86 |
+| `dc0`, `dc1` to 1.87 um and `sfoot` to 4.59 um, away from `sp1` | 3.18 | 0.75 |
+| then `sfoot` to 1.19 um | 3.82 | 0.85 |
+| `sfoot` back, `sp0` to 1.19 um | 3.34 | 0.75 |
+| `sp0` to 1.19 um and `sfoot` to 2.55 um | 2.66 | 0.62 |
+
+The inputs add to it. In the third draw of the table A_T and A_F couple to
+the internal nodes by 1.24 and 0.81 fF, because their li1 lines have
+different neighbours.
+When a rail rises during precharge it pushes that charge back through the
+precharge pfets, and when it falls it takes it again, so the cell's energy
+moves with A by about 1.4 fJ in both the cycle where A arrives and the next
+one. Level orders of the input lines were compared by extraction alone, and
+none of the orders that pass DRC matches both pairs.
