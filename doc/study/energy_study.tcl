@@ -5,6 +5,7 @@
 
 set root [file normalize [file join [file dirname [info script]] .. ..]]
 source [file join $root bench stats.tcl]
+source [file join $root bench energy_post.tcl]
 
 # bench settings
 set vdd 1.8
@@ -29,30 +30,6 @@ set pairs {A B CI}
 proc usage {} {
     puts stderr "usage: tclsh energy_study.tcl ?-run DIR? ?-orders LIST? ?-junctions? ?-delay CDL? CDL ..."
     exit 2
-}
-
-# de Bruijn sequence B(k, n), FKM algorithm
-proc de_bruijn {k n} {
-    set a [lrepeat [expr {$k * $n}] 0]
-    set sequence {}
-    de_bruijn_step 1 1 $k $n a sequence
-    return $sequence
-}
-
-proc de_bruijn_step {t p k n arrayName sequenceName} {
-    upvar $arrayName a $sequenceName sequence
-    if {$t > $n} {
-        if {$n % $p == 0} {
-            foreach symbol [lrange $a 1 $p] { lappend sequence $symbol }
-        }
-        return
-    }
-    lset a $t [lindex $a [expr {$t - $p}]]
-    de_bruijn_step [expr {$t + 1}] $p $k $n a sequence
-    for {set j [expr {[lindex $a [expr {$t - $p}]] + 1}]} {$j < $k} {incr j} {
-        lset a $t $j
-        de_bruijn_step [expr {$t + 1}] $t $k $n a sequence
-    }
 }
 
 # symbol 4A + 2B + CI
@@ -307,7 +284,7 @@ if {[llength $delay_variants] > 0 && "early" ni $orders} {
 }
 
 # one warm-up cycle, the last symbol of the cyclic sequence
-set cyclic [de_bruijn 8 2]
+set cyclic [energy::de_bruijn 8 2]
 set sequence [linsert $cyclic 0 [lindex $cyclic end]]
 set measured [expr {[llength $sequence] - 1}]
 
