@@ -380,24 +380,6 @@ proc energy_bench::write_deck {path header netlist reference_netlist instances s
     close $channel
 }
 
-# ngspice in batch mode on one thread, in the deck's folder
-proc energy_bench::run {folder deck} {
-    set channel [open [file join $folder .spiceinit] w]
-    puts $channel "set num_threads=1"
-    puts $channel "set ngbehavior=hsa"
-    puts $channel "set ng_nomodcheck"
-    close $channel
-
-    set ::env(OMP_NUM_THREADS) 1
-    set here [pwd]
-    cd $folder
-    set failed [catch {exec ngspice -b $deck -o [file rootname $deck].log > ngspice.out 2>@1} message]
-    cd $here
-    if {$failed} {
-        error "energy: ngspice failed in $folder: $message"
-    }
-    return [file join $folder [file rootname $deck].log]
-}
 
 proc energy_bench::main {} {
     variable cell
@@ -422,7 +404,7 @@ proc energy_bench::main {} {
         [file normalize $env(SIGNOFF_NETLIST)] $reference_netlist $instances $sequence $vdd
 
     set started [clock seconds]
-    set log [run $folder energy.sp]
+    set log [energy::run_ngspice $folder energy.sp]
     puts stderr "energy: ngspice took [expr {[clock seconds] - $started}] s at $corner"
     set evaluated [energy::evaluate $log $instances $sequence $vdd]
     set results [dict get $evaluated results]

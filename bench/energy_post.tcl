@@ -10,6 +10,25 @@ namespace eval energy {
     variable transitions 64
 }
 
+# ngspice in batch mode on one thread, in the deck's folder; returns the log
+proc energy::run_ngspice {folder deck} {
+    set channel [open [file join $folder .spiceinit] w]
+    puts $channel "set num_threads=1"
+    puts $channel "set ngbehavior=hsa"
+    puts $channel "set ng_nomodcheck"
+    close $channel
+
+    set ::env(OMP_NUM_THREADS) 1
+    set here [pwd]
+    cd $folder
+    set failed [catch {exec ngspice -b $deck -o [file rootname $deck].log > ngspice.out 2>@1} message]
+    cd $here
+    if {$failed} {
+        error "energy: ngspice failed in $folder: $message"
+    }
+    return [file join $folder [file rootname $deck].log]
+}
+
 # de Bruijn sequence B(k, n), FKM algorithm
 proc energy::de_bruijn {k n} {
     set a [lrepeat [expr {$k * $n}] 0]

@@ -200,24 +200,6 @@ proc write_deck {path cdl sequence order delays} {
     close $channel
 }
 
-proc run_ngspice {folder} {
-    set spiceinit [open [file join $folder .spiceinit] w]
-    puts $spiceinit "set num_threads=1"
-    puts $spiceinit "set ngbehavior=hsa"
-    puts $spiceinit "set ng_nomodcheck"
-    close $spiceinit
-
-    set ::env(OMP_NUM_THREADS) 1
-    set here [pwd]
-    cd $folder
-    set failed [catch {exec ngspice -b deck.sp -o deck.log 2> ngspice.err} message]
-    cd $here
-    if {$failed} {
-        error "ngspice failed in $folder: $message"
-    }
-    return [file join $folder deck.log]
-}
-
 # Function check, returns a list of failures
 proc check_function {values sequence} {
     global vdd
@@ -308,7 +290,7 @@ foreach cdl $variants {
         set delayed [expr {$order eq "early" && $cdl in $delay_variants}]
         write_deck [file join $folder deck.sp] $netlist $sequence $order $delayed
         set started [clock seconds]
-        set values [stats::read_measures [run_ngspice $folder]]
+        set values [stats::read_measures [energy::run_ngspice $folder deck.sp]]
 
         set names {}
         for {set cycle 1} {$cycle <= $measured} {incr cycle} { lappend names q$cycle }

@@ -30,7 +30,7 @@ set sequence [energy::sequence]
 set instances [list [dict create name early kind dpfa period short order early]]
 energy_bench::write_deck [file join $folder pins.sp] $header $netlist \
     [energy_bench::copy_reference $folder] $instances $sequence $vdd 1
-set values [stats::read_measures [energy_bench::run $folder pins.sp]]
+set values [stats::read_measures [energy::run_ngspice $folder pins.sp]]
 
 # The driver supply gives the pin current only while its rail is high, which
 # is the tail of a cycle after a high rail and the head of a cycle with one.
