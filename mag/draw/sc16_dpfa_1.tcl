@@ -37,10 +37,11 @@ set nfet_row {
                   {d ds_t c} {g A_F} {d sp1 c} {g B_F} {d sc1 c}}}
     {0.42 scnmos {{d S_T c} {g ds_t} {d VGND c} {g dco_t} {d CO_T c}}}
 }
-set nfet_gaps {0.27 0.87 1.05}
 
 # The gaps put the sum foot under the ds_t precharge and the output
 # inverters under their pfets, so those gates are single poly columns.
+set nfet_gaps {0.27 0.87 1.05}
+
 set pfet_row {
     {0.42 scpmos {{d VPWR c} {g EC} {d dco_t c}}}
     {0.42 scpmos {{d cm c} {g EC} {d VPWR c} {g EC} {d dm c}}}
@@ -60,7 +61,8 @@ set keeper_contact_y 3.88
 set tie_contact_y 0.32
 
 # channel levels, on the pin grid; the EC line under the pfet row sits
-# 0.03 um below it to keep its poly contacts clear of the pfet diffusion
+# 0.03 um under its grid point to keep its poly contacts clear of the pfet
+# diffusion
 proc level {k} {
     if {$k == 7} {
         return 3.88
@@ -451,8 +453,8 @@ foreach net {A_T A_F B_T B_F CI_T CI_F EC ES} {
     grid_pin $net locali $x $grid_y input signal
 }
 
-# outputs: CO on a stub from the nfet drain to the cell edge, S on a stub
-# from its met1 riser into the channel
+# outputs on li1 stubs from the inverter nfet drains, CO to the cell edge
+# and S into the gap before the inverters
 set inverter_drain [expr {$axis - [lindex [lsearch -inline -index 1 $nfet_placed CO_T] 5]}]
 set sum_drain [expr {$axis - [lindex [lsearch -inline -index 1 $nfet_placed S_T] 5]}]
 foreach {net x_drain x_pin y_pin} [list \
@@ -461,9 +463,6 @@ foreach {net x_drain x_pin y_pin} [list \
         S_T $sum_drain 1.61 0.85 \
         S_F [expr {$cell_width - $sum_drain}] [expr {$cell_width - 1.61}] 0.85] {
     draw::hwire locali $x_drain $x_pin $y_pin
-    if {$y_pin > 1.0} {
-        draw::cbox viali $x_drain $y_pin 0.17 0.17
-    }
     grid_pin $net locali $x_pin $y_pin output signal
 }
 
