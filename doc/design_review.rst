@@ -189,7 +189,8 @@ as the shortest simulation that shows it.
      - minor
      - The delay stage ties its inputs to the slowest carry plus sum, 1 1 1
        (471.3 ps on the base network, both outputs rising on their true
-       rails). The block bench uses routed capacitance and operand pairs that
+       rails). On the extracted V3t layout at tt the study bench still finds
+       0 0 0 and 1 1 1 slowest, at 819.2 ps. The block bench uses routed capacitance and operand pairs that
        exercise the slowest sum-to-carry paths.
      - ``sc16_dpdly_1`` and the block bench are not built yet
        (``brief:cell:sc16_dpdly_1``, ``sc16:spec:early_evaluation*``).

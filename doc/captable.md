@@ -99,7 +99,8 @@ is only part of the energy balance.
 ## Check against ngspice
 
 The table was compared once with ngspice, on the extracted netlist of the
-first layout (base network with split feet). `tests/cases/captable_node_cap.tcl` flattens the extracted netlist into an
+first layout (base network with split feet).
+`tests/cases/captable_node_cap.tcl` flattens the extracted netlist into an
 ngspice deck and holds every net with its own voltage source. VPWR and VPB
 are at 1.8 V and every other net is at 0 V, so every nfet is off. Each net
 under test gets an AC source of 1 V at 1 MHz, and its current gives the

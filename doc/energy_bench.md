@@ -139,6 +139,16 @@ state, by up to 0.3 fC per rail, so the two spreads differ by 1 % on the
 extraction and by 16 % on the base schematic, whose input pins carry less charge.
 On the V3t schematic both spreads are below 0.2 fJ, too small to compare.
 
+The delays were compared once with the study bench, which drives the inputs
+from ideal sources and times EC and ES the same way:
+`tclsh doc/study/energy_study.tcl -orders early -delay build/extracted/sc16_dpfa_1.spice`
+on the extracted V3t layout at tt. Its worst delay over the predecessors of
+each input value is 441.3 to 452.0 ps from EC to CO and 359.9 to 375.4 ps from
+ES to S, spreads of 10.7 and 15.5 ps. The energy bench gives 446 to 458 ps and
+365 to 381 ps in the early order, spreads of 11.7 and 15.8 ps. The bench reads
+about 5 ps later, where its inverter drivers stand in for the ideal sources,
+and both put the slowest carry plus sum at 0 0 0 and 1 1 1.
+
 ## Results
 
 The extracted rows come from the whole sign-off run of the V3t layout
