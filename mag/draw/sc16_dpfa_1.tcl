@@ -16,7 +16,7 @@ if {![info exists ::env(OUT)]} {
     error "OUT must name the output folder"
 }
 set output $::env(OUT)
-set sites 54
+set sites 56
 set cell_width [expr {$sites * 0.46}]
 set height 5.44
 set axis [expr {$cell_width / 2.0}]
@@ -40,15 +40,17 @@ set nfet_row {
 
 # The gaps put the sum foot under the ds_t precharge and the output
 # inverters under their pfets, so those gates are single poly columns.
-set nfet_gaps {0.27 0.87 1.05}
+set nfet_gaps {0.27 1.315 1.05}
 
+# The pfet row leaves the axis free, where the B pair crosses over.
+set pfet_start 0.6
+set pfet_gaps {0.51 0.27 0.27 0.27 0.27 0.27}
 set pfet_row {
-    {0.42 scpmos {{d VPWR c} {g EC} {d dco_t c}}}
-    {0.42 scpmos {{d cm c} {g EC} {d VPWR c} {g EC} {d dm c}}}
-    {0.42 scpmos {{d cc1 c} {g EC} {d VPWR c} {g EC} {d dc0 c}}}
-    {0.42 scpmos {{d cx1 c} {g EC} {d VPWR c} {g ES} {d sc1 c}}}
+    {0.42 scpmos {{d dm c} {g EC} {d VPWR c} {g EC} {d cm c}}}
     {0.42 scpmos {{d sp1 c} {g ES} {d VPWR c} {g ES} {d sp0 c}}}
-    {0.42 scpmos {{d ds_t c} {g ES} {d VPWR c}}}
+    {0.42 scpmos {{d cc1 c} {g EC} {d VPWR c} {g EC} {d dc0 c}}}
+    {0.42 scpmos {{d cx1 c} {g EC} {d VPWR c} {g EC} {d dco_t c}}}
+    {0.42 scpmos {{d ds_t c} {g ES} {d VPWR c} {g ES} {d sc1 c}}}
     {0.84 scpmoshvt {{d ds_t c} {g S_T 1.0} {d VPWR c} {g CO_T 1.0} {d dco_t c}}}
     {1.00 scpmos {{d S_T c} {g ds_t} {d VPWR c} {g dco_t} {d CO_T c}}}
 }
@@ -73,8 +75,14 @@ proc level {k} {
 # li1 lines of the gate inputs; ES and EC sit above every data pad, so
 # that pfet gates can reach them over any nfet gate
 array set input_level {
-    A_T 0  A_F 1  B_T 2  B_F 3  CI_T 4  CI_F 4  ES 5  EC 7
+    B_T 0  B_F 1  A_T 2  A_F 3  CI_T 4  CI_F 4  ES 5  EC 7
 }
+
+# The B rails swap levels at the axis, so that each rail lies on both
+# levels and both couple alike to the full-width A rails above. The CI
+# lines run to the edge and the axis for the same reason.
+set twisted {B_T B_F}
+set extended {CI_T CI_F}
 
 # met2 lines of the nodes, 0.34 apart from 0.85. Where an nfet and a pfet
 # contact of two nets nearly line up, the nfet net sits at least two
@@ -111,6 +119,16 @@ proc mirror_name {name} {
     return $name
 }
 
+# level of an input pad; a twisted rail takes its partner's level on the
+# right half
+proc input_y {net x} {
+    global input_level twisted axis
+    if {$net in $twisted && $x > $axis} {
+        set net [mirror_name $net]
+    }
+    return [level $input_level($net)]
+}
+
 # both halves of a placed row: {KIND NET X SIDE ITEM}, X the centre in the cell
 proc both_halves {placed} {
     global axis
@@ -128,7 +146,7 @@ proc both_halves {placed} {
 }
 
 set nfet_placed [place::layout $nfet_row 0.0 1 $nfet_gaps]
-set pfet_placed [place::layout $pfet_row 0.0 1]
+set pfet_placed [place::layout $pfet_row $pfet_start 0 $pfet_gaps]
 set nfet_points [both_halves $nfet_placed]
 set pfet_points [both_halves $pfet_placed]
 
@@ -311,7 +329,7 @@ foreach column $columns {
         draw::cbox polycont $x $y 0.17 0.17
         draw::rect locali [expr {$x - 0.165}] 0.0 [expr {$x + 0.165}] [expr {$y + 0.085}]
     } elseif {[info exists input_level($net)]} {
-        set y [level $input_level($net)]
+        set y [input_y $net $x]
         lappend input_pads [list $net $x $y]
         set y1 [expr {min($y1, $y)}]
         set y2 [expr {max($y2, $y)}]
@@ -372,15 +390,56 @@ foreach first $stack_boxes {
     }
 }
 
-# input lines on li1
+# input lines on li1. At the crossing of a twisted pair the rail that
+# climbs takes a met2 bridge on the dco level, which is free at the axis,
+# and the rail that drops steps down in li1 on the axis.
+set bridge_offset 0.34
 foreach net [lsort [array names input_level]] {
-    set xs {}
+    set left {}
+    set right {}
     foreach pad $input_pads {
-        if {[lindex $pad 0] eq $net} {lappend xs [lindex $pad 1]}
+        lassign $pad name x
+        if {$name ne $net} continue
+        if {$x < $axis} {lappend left $x} else {lappend right $x}
     }
-    if {[llength $xs] < 2} continue
-    set xs [lsort -real $xs]
-    draw::hwire locali [lindex $xs 0] [lindex $xs end] [level $input_level($net)]
+    set left [lsort -real $left]
+    set right [lsort -real $right]
+    if {$net in $twisted} {
+        set y_left [input_y $net 0.0]
+        set y_right [input_y $net $cell_width]
+        if {$y_left < $y_right} {
+            set x_a [expr {$axis - $bridge_offset}]
+            set x_b [expr {$axis + $bridge_offset}]
+            draw::hwire locali [lindex $left 0] $x_a $y_left
+            draw::hwire locali $x_b [lindex $right end] $y_right
+            draw::cbox viali $x_a $y_left 0.17 0.17
+            draw::cbox viali $x_b $y_right 0.17 0.17
+            draw::rect metal1 [expr {$x_a - 0.13}] [expr {$y_left - 0.145}] \
+                [expr {$x_a + 0.13}] [expr {$y_left + 0.145}]
+            draw::rect metal1 [expr {$x_b - 0.13}] [expr {$y_left - 0.145}] \
+                [expr {$x_b + 0.13}] [expr {$y_right + 0.145}]
+            foreach x [list $x_a $x_b] {
+                draw::cbox via1 $x $y_left 0.26 0.26
+                draw::cbox metal2 $x $y_left 0.32 0.26
+            }
+            draw::hwire metal2 $x_a $x_b $y_left 0.14
+        } else {
+            draw::hwire locali [lindex $left 0] $axis $y_left
+            draw::vwire locali $axis $y_left $y_right
+            draw::hwire locali $axis [lindex $right end] $y_right
+        }
+    } elseif {$net in $extended} {
+        set y [level $input_level($net)]
+        if {[llength $left] > 0} {
+            draw::hwire locali 0.255 [expr {$axis - 0.255}] $y
+        } else {
+            draw::hwire locali [expr {$axis + 0.255}] [expr {$cell_width - 0.255}] $y
+        }
+    } else {
+        set xs [concat $left $right]
+        if {[llength $xs] < 2} continue
+        draw::hwire locali [lindex $xs 0] [lindex $xs end] [level $input_level($net)]
+    }
 }
 
 # node lines on met2, partners drawn to the longer of the two
@@ -432,19 +491,23 @@ proc grid_pin {net layer x y class use} {
         [expr {$x + 0.085}] [expr {$y + 0.085}] $class $use
 }
 
-# inputs on their lines, at the grid point nearest the line's middle
+# inputs on their lines, at the grid point nearest the middle of the pads
+# of the left half, or of the right half for a rail that has none there
 foreach net {A_T A_F B_T B_F CI_T CI_F EC ES} {
-    set xs {}
+    set left {}
+    set right {}
     foreach pad $input_pads {
-        if {[lindex $pad 0] eq $net} {lappend xs [lindex $pad 1]}
+        lassign $pad name x
+        if {$name ne $net} continue
+        if {$x < $axis} {lappend left $x} else {lappend right $x}
     }
-    set xs [lsort -real $xs]
+    set xs [lsort -real [expr {[llength $left] > 0 ? $left : $right}]]
     set middle [expr {([lindex $xs 0] + [lindex $xs end]) / 2.0}]
     set x [expr {0.23 + 0.46 * round(($middle - 0.23) / 0.46)}]
     if {$x < [lindex $xs 0] - 0.08 || $x > [lindex $xs end] + 0.08} {
         error "no grid point on the $net line"
     }
-    set y [level $input_level($net)]
+    set y [input_y $net [lindex $xs 0]]
     set grid_y [expr {0.17 + 0.34 * round(($y - 0.17) / 0.34)}]
     if {abs($grid_y - $y) > 1e-6} {
         draw::rect locali [expr {$x - 0.085}] [expr {min($y, $grid_y) - 0.085}] \
