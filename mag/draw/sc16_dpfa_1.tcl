@@ -414,9 +414,9 @@ foreach net [lsort [array names input_level]] {
             draw::hwire locali $x_b [lindex $right end] $y_right
             draw::cbox viali $x_a $y_left 0.17 0.17
             draw::cbox viali $x_b $y_right 0.17 0.17
-            draw::rect metal1 [expr {$x_a - 0.13}] [expr {$y_left - 0.145}] \
-                [expr {$x_a + 0.13}] [expr {$y_left + 0.145}]
-            draw::rect metal1 [expr {$x_b - 0.13}] [expr {$y_left - 0.145}] \
+            draw::rect metal1 [expr {$x_a - 0.13}] [expr {$y_left - 0.16}] \
+                [expr {$x_a + 0.13}] [expr {$y_left + 0.16}]
+            draw::rect metal1 [expr {$x_b - 0.13}] [expr {$y_left - 0.16}] \
                 [expr {$x_b + 0.13}] [expr {$y_right + 0.145}]
             foreach x [list $x_a $x_b] {
                 draw::cbox via1 $x $y_left 0.26 0.26
