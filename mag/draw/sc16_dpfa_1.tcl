@@ -88,18 +88,15 @@ set extended {CI_T CI_F}
 # contact of two nets nearly line up, the nfet net sits at least two
 # levels lower, so that their met1 stubs never meet.
 array set node_level {
-    cfoot 0.85
-    sp0 1.19
+    cfoot 0.85  cc1 0.85  cc0 0.85
+    sfoot 1.19
     dco_t 1.53  dco_f 1.53
-    dc0 1.87  dc1 1.87
-    dm 2.21  sc1 2.21  sc0 2.21
-    sfoot 2.55
-    cc1 2.89  cc0 2.89
-    ds_t 3.23  ds_f 3.23
-    cm 3.57  cx1 3.57  cx0 3.57
-    CO_T 3.91  CO_F 3.91
-    sp1 4.25
-    S_T 4.59  S_F 4.59
+    sc1 1.87  sc0 1.87
+    dm 2.21  dc0 2.21  dc1 2.21
+    cm 2.55  ds_t 2.55  ds_f 2.55
+    sp0 3.23  CO_T 3.23  CO_F 3.23
+    sp1 3.57
+    cx1 4.25  cx0 4.25  S_T 4.25  S_F 4.25
 }
 
 # partners whose met2 lines are drawn equally long
