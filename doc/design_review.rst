@@ -30,8 +30,8 @@ First review
        on all 64 ordered input transitions. The limits stay at NED 3 % and
        NSD 1 %.
      - Energy bench of the sign-off on the extracted V3t layout, all 64
-       transitions in four data orders at every CI corner: NED 2.61 to
-       2.81 %, NSD 0.60 to 0.66 % (whole sign-off run, rows ``dpfa_ned`` and
+       transitions in four data orders at every CI corner: NED 2.36 to
+       2.62 %, NSD 0.54 to 0.63 % (whole sign-off run, rows ``dpfa_ned`` and
        ``dpfa_nsd`` met). The variants are compared in
        ``doc/study/README.md``.
    * - R2
@@ -51,8 +51,8 @@ First review
      - The extra-met1 fault is sized to at least 3 fF by extraction, with the
        hand calculation in the patch.
      - Fault ``dpfa_extra_met1``: a met1 strip under the VPWR rail adds
-       4.3 fF to S_T by extraction (3.5 fF by hand), and NED rises to 8.2 to
-       8.5 %, so ``spec:dpfa_ned`` fails and the fault is caught (whole
+       4.1 fF to S_T by extraction (3.5 fF by hand), and NED rises to 7.0 to
+       7.4 %, so ``spec:dpfa_ned`` fails and the fault is caught (whole
        sign-off run).
    * - R4
      - Row 2's carry is armed by E2 before its B pair arrives, so a model with
@@ -176,7 +176,7 @@ as the shortest simulation that shows it.
      - The benches return every pair to the spacer in precharge and apply one
        pair after the evaluate edge, each pair in turn, and judge the worst.
      - The energy bench runs the early order and each pair late in turn and
-       judges the worst (NED worst with B or CI late, 2.72 % at tt). The hold
+       judges the worst (NED worst with CI late, 2.41 % at tt). The hold
        bench is not written yet (``sc16:spec:dpfa_hold_*`` open).
    * - C3
      - The chain stage ``sc16_dpdly_1`` has one fixed input combination. If
@@ -189,8 +189,9 @@ as the shortest simulation that shows it.
      - minor
      - The delay stage ties its inputs to the slowest carry plus sum, 1 1 1
        (471.3 ps on the base network, both outputs rising on their true
-       rails). On the extracted V3t layout at tt the study bench still finds
-       0 0 0 and 1 1 1 slowest, at 819.2 ps. The block bench uses routed capacitance and operand pairs that
+       rails). On the extracted V3t layout at tt the study bench finds
+       0 0 1 and 1 1 0 slowest, at 814.3 ps, 6.7 ps above 0 0 0 and 1 1 1, so
+       the choice is to be measured again for the delay stage. The block bench uses routed capacitance and operand pairs that
        exercise the slowest sum-to-carry paths.
      - ``sc16_dpdly_1`` and the block bench are not built yet
        (``brief:cell:sc16_dpdly_1``, ``sc16:spec:early_evaluation*``).
@@ -206,14 +207,16 @@ as the shortest simulation that shows it.
        lie on different levels with different neighbours and stub lengths.
      - serious
      - The energy bench drives each input rail from an identical inverter and
-       counts that charge. The layout matches the rails of a pair only in
-       part: they lie on adjacent li1 levels, and a twist at the centre line
-       or a shield between pairs needs a channel level that the V3t layout
-       does not have free.
-     - Energy bench, row ``dpfa_input_spread``: missed at 3.21 to 3.36 %
+       counts that charge. The B rails swap levels at the centre line and the
+       CI lines run the full half width, so that no two pairs couple
+       unevenly. The two A rails still lie on different levels, and a shield
+       between pairs needs a channel level that the V3t layout does not have
+       free.
+     - Energy bench, row ``dpfa_input_spread``: missed at 2.54 to 2.68 %
        against 1 %, listed in ``signoff/pending``. The A rails now differ by
-       0.83 fF and the B rails by 0.18 fF (``doc/sc16_dpfa_1_captable.md``),
-       and most of the spread comes from A_F and B_T running side by side.
+       0.26 fF and the B rails by 0.25 fF (``doc/sc16_dpfa_1_captable.md``).
+       The first V3t draw gave 3.21 to 3.36 %, mostly from A_F and B_T
+       running side by side.
 
 Energy-balance review
 ---------------------
@@ -238,16 +241,18 @@ and hand calculation.
      - serious
      - The input row is the spread of the summed driver energy per cycle
        over the transitions and orders. Per-pair charges stay a diagnostic.
-     - Energy bench, ``dpfa_input_spread_pct`` (3.21 to 3.36 %, missed)
-       beside ``dpfa_charge_*_fc``, whose pairs differ by at most 0.25 fC.
+     - Energy bench, ``dpfa_input_spread_pct`` (2.54 to 2.68 %, missed)
+       beside ``dpfa_charge_*_fc``, whose pairs differ by at most 0.28 fC.
    * - E2
      - One pair passing at 0.95 % while all three skew the same way gives
        2.85 % between 0 0 0 and 1 1 1.
      - serious
      - The spread sums all pairs in one cycle.
-     - Energy bench, the same figure. In the early order at tt the drivers
-       draw 65 fJ when A = 0 and B = 1, and 68 to 72 fJ for the other A B
-       values, because A_F and B_T couple on li1.
+     - Energy bench, the same figure. On the first V3t draw the drivers drew
+       65 fJ in the early order at tt when A = 0 and B = 1, and 68 to 72 fJ
+       for the other A B values, because A_F and B_T coupled on li1. With the
+       B pair crossed at the centre line the four A B values draw 71.9 to
+       74.0 fJ on average.
    * - E3
      - No input row for ``sc16_dpand2_1``, whose operand pairs each drive
        four gates in the block.
@@ -261,8 +266,8 @@ and hand calculation.
      - The energy bench reports the spread of the evaluate-to-rail delays.
      - Energy bench, ``dpfa_ec_to_co_spread_ps`` and
        ``dpfa_es_to_s_spread_ps``. Within the early order EC to CO spreads by
-       11.6 to 18.6 ps and ES to S by 14.4 to 17.9 ps over the corners. The
-       printed figures (86 to 136 ps) are larger because a late pair is timed
+       16.8 to 26.4 ps and ES to S by 8.1 to 15.5 ps over the corners. The
+       printed figures (85 to 135 ps) are larger because a late pair is timed
        from its own edge.
    * - E5
      - Partners matched in capacitance differ in leakage. With a 500 ns
@@ -272,9 +277,9 @@ and hand calculation.
      - The bench runs a 1 us cycle with a 500 ns evaluate phase at ff, 125 C
        and reports the worse period. Each ``dc`` node has an off nfet to
        VGND, as its ``cc`` partner has its CI device.
-     - Energy bench at ff, 125 C: the 1 us cycle gives NED 0.90 to 0.98 %
-       and NSD 0.26 to 0.28 % on 1210 fJ per cycle, below the 4 ns figures
-       (2.61 %, 0.60 %).
+     - Energy bench at ff, 125 C: the 1 us cycle gives NED 0.53 to 0.57 %
+       and NSD 0.14 % on 1212 fJ per cycle, below the 4 ns figures
+       (2.36 %, 0.54 %).
 
 Fault draw
 ----------
@@ -304,7 +309,7 @@ technology file.
      - covered by
    * - D1
      - One of the li1-to-met1 cuts of the VPWR rail removed
-       (``draw_vpwr_cut.patch``), one of 40 on the first layout and of 54 on
+       (``draw_vpwr_cut.patch``), one of 40 on the first layout and of 56 on
        the V3t layout.
      - none
      - None needed. The li1 under the rail carries the current 0.46 um to
@@ -332,15 +337,15 @@ technology file.
    * - D3
      - A 2.1 x 0.17 um met1 stub on S_T (``draw_sum_stub.patch``). On the
        first layout S_T went from 2.569 to 2.678 fF of wiring against
-       2.570 fF on S_F, and on the V3t layout from 2.046 to 2.165 fF against
-       2.044 fF.
+       2.570 fF on S_F, and on the V3t layout from 1.896 to 2.036 fF against
+       1.896 fF.
      - minor
-     - None yet. The extra 0.12 fF is 0.22 fC on the cycles where S_T rises,
-       about 0.14 % of the 274 fJ per cycle of the V3t cell at tt, so NED
-       moves by at most about 0.14 % against its 3 % limit. The energy rows
+     - None yet. The extra 0.14 fF is 0.25 fC on the cycles where S_T rises,
+       about 0.17 % of the 273 fJ per cycle of the V3t cell at tt, so NED
+       moves by at most about 0.17 % against its 3 % limit. The energy rows
        cannot fail on it, which is why the specification's extra-met1 fault
        is sized at 3 fF (finding R3). The clean cell's sum rails match to
-       2 aF, and the capacitance table of the extracted netlist
-       (``doc/sc16_dpfa_1_captable.md``) shows the stub as a 0.12 fF pair
+       1 aF, and the capacitance table of the extracted netlist
+       (``doc/sc16_dpfa_1_captable.md``) shows the stub as a 0.14 fF pair
        difference, but nothing judges that table.
      - Nothing fails on it; ``brief:miss:draw_sum_stub`` stays listed.

@@ -90,10 +90,11 @@ gate at 0 V.
 `make` writes the table of the landed layout to
 `build/captable/sc16_dpfa_1.md`, and `doc/sc16_dpfa_1_captable.md` is the
 committed copy (`make views`), which the sign-off compares with the rebuilt
-one. On the V3t layout the mirror pairs agree within 0.01 fF. The largest
-differences are on the A pair (A_F 0.830 fF above A_T), on `sp0` (0.693 fF
-above `sp1`), on `cc1` and `cc0` (0.36 fF above `dc1` and `dc0`) and on `dm`
-(0.224 fF above `cm`). `doc/sc16_dpfa_1.md` explains why capacitance per node
+one. On the V3t layout the mirror pairs agree within 0.015 fF. The largest
+differences are on `sp0` (0.448 fF above `sp1`), on `dc1` and `dc0`
+(0.28 fF above `cc1` and `cc0`), on the A pair (A_F 0.257 fF above A_T), on
+the B pair (B_T 0.252 fF above B_F) and on `dm` (0.093 fF above `cm`).
+`doc/sc16_dpfa_1.md` explains why capacitance per node
 is only part of the energy balance.
 
 ## Check against ngspice

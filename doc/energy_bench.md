@@ -132,10 +132,10 @@ to stay within 0.6 fC and the two spreads to agree within 25 %.
 | netlist | input spread from the drivers, fJ | spread of the pin charge times VDD, fJ | worst spread of the drivers' own charge in a group, fC |
 |---|---|---|---|
 | `doc/study/dpfa_v0.cdl`, the base network | 6.81 | 5.71 | 0.34 |
-| extraction of the V3t layout | 8.78 | 8.67 | 0.15 |
+| extraction of the V3t layout | 4.26 | 4.18 | 0.19 |
 
 The drivers' own charge turned out not to be quite independent of the cell's
-state, by up to 0.3 fC per rail, so the two spreads differ by 1 % on the
+state, by up to 0.3 fC per rail, so the two spreads differ by 2 % on the
 extraction and by 16 % on the base schematic, whose input pins carry less charge.
 On the V3t schematic both spreads are below 0.2 fJ, too small to compare.
 
@@ -143,41 +143,42 @@ The delays were compared once with the study bench, which drives the inputs
 from ideal sources and times EC and ES the same way:
 `tclsh doc/study/energy_study.tcl -orders early -delay build/extracted/sc16_dpfa_1.spice`
 on the extracted V3t layout at tt. Its worst delay over the predecessors of
-each input value is 441.3 to 452.0 ps from EC to CO and 359.9 to 375.4 ps from
-ES to S, spreads of 10.7 and 15.5 ps. The energy bench gives 446 to 458 ps and
-365 to 381 ps in the early order, spreads of 11.7 and 15.8 ps. The bench reads
-about 5 ps later, where its inverter drivers stand in for the ideal sources,
-and both put the slowest carry plus sum at 0 0 0 and 1 1 1.
+each input value is 432.4 to 449.1 ps from EC to CO and 364.3 to 373.1 ps from
+ES to S, spreads of 16.7 and 8.8 ps. The energy bench gives 437.3 to 455.0 ps
+and 370.5 to 379.2 ps in the early order, spreads of 17.7 and 8.7 ps. The
+bench reads about 5 ps later, where its inverter drivers stand in for the
+ideal sources, and both put the slowest carry plus sum at 0 0 1 and 1 1 0.
 
 ## Results
 
-The extracted rows come from the whole sign-off run of the V3t layout
+The extracted rows come from the whole sign-off run of the landed V3t layout
 (`signoff run signoff/sc16.toml`, SIGNOFF OPEN), and the schematic rows from
-`signoff sim signoff/sc16.toml energy --schematic` on the same commit.
+`signoff sim signoff/sc16.toml energy --schematic`.
 
 | figure | tt 25 C | ss 125 C | ff 125 C | limit |
 |---|---|---|---|---|
-| `dpfa_ned_pct` | 2.72 | 2.81 | 2.61 | 3 |
-| `dpfa_nsd_pct` | 0.635 | 0.661 | 0.604 | 1 |
+| `dpfa_ned_pct` | 2.41 | 2.62 | 2.36 | 3 |
+| `dpfa_nsd_pct` | 0.558 | 0.626 | 0.538 | 1 |
 | `fa1_ned_pct` | 101.1 | 101.2 | 101.2 | |
 | `fa1_nsd_pct` | 79.5 | 79.0 | 77.9 | |
-| `dpfa_ned_over_fa1` | 0.027 | 0.028 | 0.026 | 1 |
-| `dpfa_nsd_over_fa1` | 0.008 | 0.008 | 0.008 | 1 |
-| `dpfa_input_spread_pct` | 3.36 | 3.21 | 3.31 | 1 |
-| `dpfa_ec_to_co_spread_ps` | 88.1 | 136.1 | 86.5 | |
-| `dpfa_es_to_s_spread_ps` | 17.2 | 19.2 | 15.8 | |
-| `dpfa_energy_fj` | 274.1 | 283.5 | 284.6 | |
+| `dpfa_ned_over_fa1` | 0.024 | 0.026 | 0.023 | 1 |
+| `dpfa_nsd_over_fa1` | 0.007 | 0.008 | 0.007 | 1 |
+| `dpfa_input_spread_pct` | 2.68 | 2.54 | 2.66 | 1 |
+| `dpfa_ec_to_co_spread_ps` | 87.6 | 135.0 | 84.9 | |
+| `dpfa_es_to_s_spread_ps` | 12.5 | 20.2 | 11.2 | |
+| `dpfa_energy_fj` | 273.4 | 283.4 | 284.0 | |
 | `fa1_energy_fj` | 25.9 | 26.3 | 27.4 | |
 
 NED, NSD and both ratios to fa_1 hold at every corner, and the input spread
-misses. NED is worst with CI or B late (2.72 % at tt, 2.81 % at ss), and the
-early order gives 2.63 %, 2.75 % and 2.61 %. The input energy spreads by
-8.7 fJ within the early order at tt and by 9.2 fJ over all four, so the late
-pairs add little. Within one order the EC to CO delay spreads by 12 to 27 ps
-and the ES to S delay by 12 to 18 ps. The printed delay spreads are larger
-because a late pair is timed from its own edge. At ff the 1 us cycle gives
-NED 0.98 %, NSD 0.28 % and an input spread of 8.8 fJ on 1210 fJ per cycle, of
-which about 925 fJ is leakage, so the 4 ns cycle sets every figure there.
+misses. NED and NSD are worst with CI late (2.41 % at tt, 2.62 % at ss), and
+the early order gives 2.18 %, 2.40 % and 2.16 %. The input energy spreads by
+4.3 fJ within the early order at tt and by 6.7 fJ with CI late, and by 7.3 fJ
+over all four orders. Within one order the EC to CO delay spreads by 14 to
+31 ps and the ES to S delay by 8 to 19 ps. The printed delay spreads are
+larger because a late pair is timed from its own edge. At ff the 1 us cycle
+gives NED 0.53 to 0.57 %, NSD 0.14 % and an input spread of 3.9 to 6.4 fJ on
+1212 fJ per cycle, of which about 928 fJ is leakage, so the 4 ns cycle sets
+every figure there.
 
 | figure, schematic | tt 25 C | ss 125 C | ff 125 C |
 |---|---|---|---|
@@ -186,8 +187,8 @@ which about 925 fJ is leakage, so the 4 ns cycle sets every figure there.
 | `dpfa_input_spread_pct` | 0.33 | 0.30 | 0.34 |
 | `dpfa_energy_fj` | 171.1 | 177.9 | 182.5 |
 
-On the extraction the sign-off run took about 10 minutes of wall time on
-this machine with the three corners in parallel, beside other jobs, and
-`signoff sim` of the bench alone 4 min 52 s wall and 10 CPU-minutes. The
-schematic is the same network, so every figure above the schematic's comes
-from the layout (`doc/sc16_dpfa_1.md`).
+On the extraction ngspice took 125, 115 and 235 s at tt, ss and ff in the
+whole sign-off run on this machine, beside other jobs, and `signoff sim` of
+the bench alone took 3 min 27 s wall and 7 CPU-minutes. The schematic is the
+same network, so every figure above the schematic's comes from the layout
+(`doc/sc16_dpfa_1.md`).

@@ -78,32 +78,38 @@ The carry feet share the VGND region on the centre line. In the first nfet
 island `cc1` and its partner's mirror `dc0`, and `cm` and `dm`, sit in
 matching places, and a second island joins `cc1` and `dc0` from its two ends,
 so that each partner has the same diffusion. The off nfet of `dc0` has its
-gate contact below the row, on the VGND rail. The sum foot sits under the
-`ds_t` precharge pfet and the output inverters under their pfets, so those
-gates are single poly columns.
+gate contact below the row, on the VGND rail. The pfet row starts 0.6 um from
+the centre line, the sum foot sits under a `ds_t` precharge pfet and the
+output inverters under their pfets, so those gates are single poly columns.
 
-The channel between the rows carries the data inputs on li1 (A_T, A_F, B_T,
-B_F and CI at y = 1.53 to 2.89 um) and ES at 3.23 um. EC runs on li1 at
-3.88 um, just under the pfet row, because twelve of its pfet gates come down
-from the top. Internal nodes run on met2 lines, 0.34 um apart from
+The channel between the rows carries the data inputs on li1 and ES at
+3.23 um. EC runs on li1 at 3.88 um, just under the pfet row, because twelve of
+its pfet gates come down from the top. The B pair lies at the bottom (1.53 and
+1.87 um) and swaps levels on the centre line: B_T climbs over a short met2
+bridge and B_F steps down in li1. Each B rail therefore lies half on each
+level, and the full-width A rails above it (2.21 and 2.55 um) couple to B_T
+and B_F alike. The CI lines (2.89 um) run from the cell edge to the centre
+line, CI_T on the left and CI_F on the right, so that A_F below them couples
+to both CI rails alike, as A_T does to both B rails. Internal nodes run on met2 lines, 0.34 um apart from
 0.85 um, reached by met1 risers from the diffusion contacts. Where an nfet and
 a pfet contact of two nets line up, the net of the nfet sits at least two
-levels lower, so that their risers never meet. The lines of `cm` and `dm`, and
-of `sp0` and `sp1`, are drawn equally long.
+levels lower, so that their risers never meet. The partners `cm` and `dm`, and
+`sp0` and `sp1`, lie on neighbouring levels with lines of the same length.
 
 | figure | sc16_dpfa_1 | sky130_fd_sc_hd__fa_1 | source |
 |---|---|---|---|
-| width x height (um) | 24.84 x 5.44 | 7.36 x 2.72 | LEF |
-| area (um2) | 135.1 | 20.0 | sign-off run, lvs figure `sc16_dpfa_1.area_um2` |
+| width x height (um) | 25.76 x 5.44 | 7.36 x 2.72 | LEF |
+| area (um2) | 140.1 | 20.0 | sign-off run, lvs figure `sc16_dpfa_1.area_um2` |
 | transistors | 66 | 28 | schematics |
 
 The first layout (base network, 42 transistors) was 18.40 um wide, 100.1 um2.
 The V3t network adds 24 devices, and the new ones are mostly 0.42 um pfets,
 which fill the pfet row that the first layout left nearly empty. The width is
-now set by the pfet row. The cell misses the 50 um2 stretch bound of the
-specification (row `dpfa_area`, 153.6 um2 over the bounding box with its
-n-well). A smaller cell needs a second row of devices and another way to
-bring the inputs to the gates, which is left for a later layout.
+set by the pfet row, which also leaves the centre line free for the B
+crossing. The cell misses the 50 um2 stretch bound of the specification (row
+`dpfa_area`, 159.2 um2 over the bounding box with its n-well). A smaller
+cell needs a second row of devices and another way to bring the inputs to the
+gates, which is left for a later layout.
 
 ## Energy balance
 
@@ -115,15 +121,15 @@ from the whole sign-off run of this layout. The rows `dpfa_ned`, `dpfa_nsd`,
 
 | figure | tt 25 C | ss 125 C | ff 125 C | limit |
 |---|---|---|---|---|
-| NED %, worst order | 2.72 | 2.81 | 2.61 | 3 |
-| NSD %, worst order | 0.64 | 0.66 | 0.60 | 1 |
-| NED over fa_1 | 0.027 | 0.028 | 0.026 | 1 |
-| NSD over fa_1 | 0.008 | 0.008 | 0.008 | 1 |
-| input spread % | 3.36 | 3.21 | 3.31 | 1 |
-| mean energy fJ, sc16_dpfa_1 | 274.1 | 283.5 | 284.6 | |
+| NED %, worst order | 2.41 | 2.62 | 2.36 | 3 |
+| NSD %, worst order | 0.56 | 0.63 | 0.54 | 1 |
+| NED over fa_1 | 0.024 | 0.026 | 0.023 | 1 |
+| NSD over fa_1 | 0.007 | 0.008 | 0.007 | 1 |
+| input spread % | 2.68 | 2.54 | 2.66 | 1 |
+| mean energy fJ, sc16_dpfa_1 | 273.4 | 283.4 | 284.0 | |
 | mean energy fJ, fa_1 | 25.9 | 26.3 | 27.4 | |
-| EC to CO spread ps, early order | 11.7 | 18.6 | 11.6 | |
-| ES to S spread ps, early order | 15.8 | 17.9 | 14.4 | |
+| EC to CO spread ps, early order | 17.7 | 26.4 | 16.8 | |
+| ES to S spread ps, early order | 8.7 | 15.5 | 8.1 | |
 
 On its schematic the same network gives NED 0.07 to 0.21 %, NSD 0.01 to
 0.05 % and an input spread of 0.30 to 0.34 % over the three corners, so the
@@ -132,18 +138,22 @@ after extraction and did not reach it.
 
 `doc/sc16_dpfa_1_captable.md` lists the capacitance of every net beside its
 partner, written by `bench/captable.tcl` from the extracted netlist. The mirror
-pairs agree within 0.01 fF. The partners that the mirror does not match differ
-more: `sp0` is 0.69 fF above `sp1`, `cc1` 0.36 fF above `dc1`, `dm` 0.22 fF
-above `cm`, and A_F 0.83 fF above A_T.
+pairs agree within 0.015 fF. The partners that the mirror does not match differ
+more: `sp0` is 0.45 fF above `sp1`, `dc1` 0.28 fF above `cc1`, `dm` 0.09 fF
+above `cm`, A_F 0.26 fF above A_T and B_T 0.25 fF above B_F.
 
 Capacitance per node is not the whole story. Runs of the study bench on the
 extracted netlist (`doc/study/README.md`) show that a held internal node, which
 floats once its pfet is off, is pulled down during evaluation by the lines of
 falling nodes next to it, by up to 0.6 V, and the next precharge puts that
 charge back. Which neighbours fall depends on the data, so the coupling
-between lines matters as much as the total. Moving single met2 lines changed
-NED at tt between 2.7 and 3.9 %. The same holds for the inputs: A_F and B_T
-run side by side on li1 and couple by about 1.6 fF, so the drivers draw about
-5 fJ more when only one of the two rises, and that is most of the input
-spread. A layout that reaches the aim needs partner lines with the same
-neighbours, and input pairs that do not run beside each other.
+between lines matters as much as the total. Moving met2 lines alone changed
+NED at tt between 2.7 and 3.9 % on the first V3t draw. The inputs do the same.
+In that draw A_F and B_T ran side by side on li1 and coupled by about 1.6 fF,
+so the drivers drew about 5 fJ more when only one of the two rose. The
+crossing of the B pair, the full-length CI lines and a new placement of the
+met2 lines took the input spread from 3.4 to 2.7 % and NED from 2.8 to 2.6 %
+at the worst corner. What is left of the input spread comes mostly with a late CI pair
+(6.7 fJ in that order at tt, against 4.3 fJ with all data early). A layout
+that reaches the aim needs partner lines with the same neighbours, and input
+lines that do not run beside the lines of falling nodes.

@@ -215,8 +215,8 @@ off nfet to VGND in place of the CI device of its `cc` partner, and `cm`,
 each half. That schematic (`cdl/sc16_dpfa_1.cdl`, 66 transistors) gives NED
 0.07, 0.07 and 0.21 % and NSD 0.01, 0.02 and 0.05 % at tt, ss 125 C and
 ff 125 C on the energy bench of the sign-off, run with `--schematic`
-(`doc/energy_bench.md`). After extraction the same bench gives NED 2.6 to
-2.8 % and NSD 0.60 to 0.66 %.
+(`doc/energy_bench.md`). After extraction the same bench gives NED 2.4 to
+2.6 % and NSD 0.54 to 0.63 % on the landed layout.
 
 All of the difference comes from the layout, and most of it from coupling
 between lines rather than from the capacitance of single nodes. A held
@@ -229,7 +229,10 @@ neighbours fall depends on the data. That run, and a split of the supply
 charge over the 28 pfets of the cell, were probes and are not committed.
 
 The met2 lines of the internal nodes were then moved a few at a time, keeping
-the rule that lets the risers pass each other. Each draw was extracted and
+the rule that lets the risers pass each other. For the last row the order and
+orientation of the pfet islands were searched so that the riser rule leaves
+free levels, and the levels were then picked with partners next to each
+other. Both steps used short scripts that are not committed. Each draw was extracted and
 run with `tclsh doc/study/energy_study.tcl -orders early` on its netlist. The
 intermediate draws are not committed, and the last row is the landed layout.
 
@@ -240,6 +243,7 @@ intermediate draws are not committed, and the last row is the landed layout.
 | then `sfoot` to 1.19 um | 3.82 | 0.85 |
 | `sfoot` back, `sp0` to 1.19 um | 3.34 | 0.75 |
 | `sp0` to 1.19 um and `sfoot` to 2.55 um | 2.66 | 0.62 |
+| B pair crossed at the centre line, CI lines to the edge, pfet row off the centre line, every met2 line placed again (56 sites) | 2.16 | 0.49 |
 
 The inputs add to it. In the third draw of the table A_T and A_F couple to
 the internal nodes by 1.24 and 0.81 fF, because their li1 lines have
@@ -248,4 +252,6 @@ When a rail rises during precharge it pushes that charge back through the
 precharge pfets, and when it falls it takes it again, so the cell's energy
 moves with A by about 1.4 fJ in both the cycle where A arrives and the next
 one. Level orders of the input lines were compared by extraction alone, and
-none of the orders that pass DRC matches both pairs.
+none of the orders that pass DRC matches both pairs. The last row therefore
+crosses the B pair over at the centre line and runs the CI lines to the cell
+edge, so that the A rails couple to both rails of B and of CI alike.
