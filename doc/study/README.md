@@ -88,7 +88,9 @@ NSD uses the population deviation over the 64 cycles. The source, input and
 evaluate-line charges are not counted.
 
 The deck leaves drain and source areas at zero, as in the CDL, and the kit's
-models then give the internal nodes no junction capacitance. The `-junctions`
+models then give the internal nodes no area or field-edge junction
+capacitance, only the junction along the gate edge and the gate overlap. The
+`-junctions`
 option adds areas for an unshared 0.29 um diffusion to every device, as a rough
 bound on what layout adds.
 
