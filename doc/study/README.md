@@ -90,9 +90,8 @@ evaluate-line charges are not counted.
 The deck leaves drain and source areas at zero, as in the CDL, and the kit's
 models then give the internal nodes no area or field-edge junction
 capacitance, only the junction along the gate edge and the gate overlap. The
-`-junctions`
-option adds areas for an unshared 0.29 um diffusion to every device, as a rough
-bound on what layout adds.
+`-junctions` option adds areas for an unshared 0.29 um diffusion to every
+device, as a rough bound on what layout adds.
 
 ## Results
 
