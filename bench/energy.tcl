@@ -380,7 +380,6 @@ proc energy_bench::write_deck {path header netlist reference_netlist instances s
     close $channel
 }
 
-
 proc energy_bench::main {} {
     variable cell
     global env
