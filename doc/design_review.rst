@@ -42,8 +42,14 @@ First review
      - The hold row measures recovery after the worst charge sharing within
        one chain stage, and 500 ns of hold. The keeper is never narrower than
        0.84 um and is not weakened to catch the fault.
-     - Hold bench and keeper fault, energy-balance issue (rows
-       ``sc16:spec:dpfa_hold_*`` open).
+     - Hold bench ``hold`` at ff, 125 C with the off network at 0.36 V:
+       the held nodes fall at worst to 1.686 V, inside the 0.9 VDD band, so
+       the recovery is 0 of a 746.8 ps stage, the held rail stays at
+       0.009 V and the node is at 1.795 V after 500 ns. The keeper stays
+       0.84/1.00 (``doc/sc16_dpfa_1.md``). With the ``dco_t`` keeper at
+       0.42 um the node falls to 1.641 V and every hold row still passes,
+       so fault ``dpfa_keeper_narrow`` is a listed miss
+       (``sc16:faults:dpfa_keeper_narrow``).
    * - R3
      - A 10 x 0.3 um met1 strip adds only about 0.91 fF, about 1.7 % of NED,
        which a balanced cell absorbs.
@@ -177,7 +183,9 @@ as the shortest simulation that shows it.
        pair after the evaluate edge, each pair in turn, and judge the worst.
      - The energy bench runs the early order and each pair late in turn and
        judges the worst (NED worst with CI late, 2.41 % at tt). The hold
-       bench is not written yet (``sc16:spec:dpfa_hold_*`` open).
+       and evaluation benches run the same four orders. The deepest dips of
+       a held node come with a late B pair (1.686 V at ff, 125 C), and the
+       slowest evaluation with a late CI pair (0.784 ns at ss, 125 C).
    * - C3
      - The chain stage ``sc16_dpdly_1`` has one fixed input combination. If
        it is a fast one, a slow sum followed by a slow carry in the block

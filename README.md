@@ -20,7 +20,7 @@ first cells are the well tap `sc16_tap_1` and the dual-rail full adder
 | `mag/` | Magic layouts; `mag/draw/` holds the Magic scripts that write the generated ones |
 | `lef/` | committed LEF abstracts, rebuilt and compared on every run |
 | `tech/` | site LEF, Magic and KLayout build scripts, placement helpers |
-| `bench/` | the energy bench of the sign-off run, Tcl packages of the SPICE benches (energy statistics, partner capacitance table) and the partner lists in `bench/partners/` |
+| `bench/` | the energy, hold and evaluation benches of the sign-off run, Tcl packages of the SPICE benches (energy statistics, partner capacitance table) and the partner lists in `bench/partners/` |
 | `signoff/` | sign-off configuration, the locked limits and the open items |
 | `tests/` | tcltest suites, `tests/cases/`, `tests/fixtures/`, `tests/faults/` |
 | `doc/` | design notes, the schematic study in `doc/study/`, the design review table |

@@ -157,3 +157,70 @@ at the worst corner. What is left of the input spread comes mostly with a late C
 (6.7 fJ in that order at tt, against 4.3 fJ with all data early). A layout
 that reaches the aim needs partner lines with the same neighbours, and input
 lines that do not run beside the lines of falling nodes.
+
+## Keeper hold and evaluation
+
+The hold bench (`doc/hold_bench.md`) runs the extracted cell at ff, 125 C with
+every rail of the off network at 0.36 V, through the 64 ordered transitions in
+the four data orders and then with each combination held for a 500 ns
+evaluate phase. The evaluation bench runs the same transitions with 0 V on the
+off rails at ss, -40 C and ss, 125 C. The figures are from the whole sign-off
+run of this layout, and every hold and evaluation row of the cell holds.
+
+| figure | corner | value | limit |
+|---|---|---|---|
+| lowest held node | ff 125 C | 1.686 V | |
+| recovery over tc + ts | ff 125 C | 0 (0 ps of 746.8 ps) | at most 1 |
+| highest held output rail | ff 125 C | 0.009 V | at most 0.18 V |
+| held node after 500 ns | ff 125 C | 1.795 V | at least 1.62 V |
+| slowest evaluation, to 0.9 VDD | ss -40 C | 0.703 ns | at most 1 ns |
+| slowest evaluation, to 0.9 VDD | ss 125 C | 0.784 ns | at most 1 ns |
+
+| dynamic node | worst transition (A B CI) | order | lowest level (V) |
+|---|---|---|---|
+| `dco_f` | 000 to 110 | late B | 1.686 |
+| `dco_t` | 000 to 001 | late B, long cycle | 1.686 |
+| `ds_f` | 010 to 100 | early | 1.696 |
+| `ds_t` | 010 to 011 | early | 1.696 |
+
+No held node falls below 0.9 VDD, so there is nothing to recover from within
+a stage. The deepest dips come with a late B pair. While B is still in the
+spacer with EC high, both B devices sit at 0.36 V and conduct a little from
+the discharged `cc` node, so the `cx` or `cm` node under the held side sags
+and shares its loss with the dynamic node once A connects them. The keeper
+then holds the node against the leakage of the off path, which at the end
+of a 500 ns phase leaves it within 6 mV of VPWR. In the evaluation bench the
+slowest cycle is a carry that waits for a late CI pair (010 to 001 at ss,
+125 C, 0.784 ns from the CI rail), and the slowest sum takes 0.688 ns from ES.
+
+### Keeper size
+
+The keeper is the narrowest that the kit's models allow for drawing a half
+keeper as well, 0.84/1.00 um. `doc/study/keeper_sweep.tcl` ran the hold and
+evaluation benches with all four keepers resized on the extracted netlist of
+this layout (pfet_01v8_hvt has no model bin narrower than 0.42 um).
+
+| keeper W/L (um) | lowest held node (V) | held rail (V) | after 500 ns (V) | eval ss -40 C (ns) | eval ss 125 C (ns) |
+|---|---:|---:|---:|---:|---:|
+| 0.84/1 | 1.686 | 0.0089 | 1.7946 | 0.703 | 0.784 |
+| 0.42/1 | 1.642 | 0.0105 | 1.7907 | 0.646 | 0.712 |
+| 0.84/2 | 1.674 | 0.0101 | 1.7893 | 0.762 | 0.853 |
+| 0.84/4 | 1.694 | 0.0106 | 1.7795 | 0.895 | 1.032 |
+| 0.84/8 | 1.724 | 0.0098 | 1.7580 | 1.173 | 1.361 |
+| 0.42/8 | 1.683 | 0.0107 | 1.7244 | 0.887 | 1.026 |
+
+Every size meets the three hold rows, so the rows alone do not pick a keeper.
+A longer keeper is not a weaker one in effect, because its gate loads the
+output rail: at L = 4 um and more the evaluation misses 1 ns at ss, 125 C.
+Narrowing helps the evaluation, but the specification keeps the keeper at
+0.84 um or wider. The margin that narrowing eats is that of the dip. The
+held node may fall 0.18 V before it leaves the 0.9 VDD band, and the full
+keeper lets it fall 0.114 V (a margin of 58 %) while half the width lets it
+fall 0.158 V (14 %), less than the 30 % usual for domino keepers. 0.84/1.00
+is therefore kept. It is the narrowest size allowed, and a longer gate would
+only slow the evaluation.
+
+The fault `dpfa_keeper_narrow` draws the `dco_t` keeper at 0.42 um. The
+node then falls to 1.641 V at worst, still inside the band, and every hold row
+passes (held rail 0.009 V, 1.791 V after 500 ns), so the fault is a listed
+miss and the keeper is not weakened to catch it.

@@ -256,3 +256,12 @@ one. Level orders of the input lines were compared by extraction alone, and
 none of the orders that pass DRC matches both pairs. The last row therefore
 crosses the B pair over at the centre line and runs the CI lines to the cell
 edge, so that the A rails couple to both rails of B and of CI alike.
+
+## Keeper size
+
+`keeper_sweep.tcl` runs the hold and evaluation benches of the sign-off
+(`bench/hold.tcl`) on a copy of the extracted netlist in which all four
+keepers take each listed size, at ff, 125 C and at ss, -40 C and 125 C. The
+table in `doc/sc16_dpfa_1.md` comes from
+
+    tclsh doc/study/keeper_sweep.tcl build/extracted/sc16_dpfa_1.spice build/study/keeper 5 0.84/1 0.42/1 0.84/2 0.84/4 0.84/8 0.42/8
