@@ -122,6 +122,14 @@ test recovery-none {a node that stays above the level recovers in zero} -body {
     hold::recovery $times {1.8 1.8 1.7 1.7 1.8 1.8} 0 5 {0} 1.62 node
 } -result 0.0
 
+test recovery-band-inside {a dip to 1.621 V stays inside the band} -body {
+    hold::recovery $times {1.8 1.8 1.621 1.621 1.8 1.8} 0 5 {0} 1.62 node
+} -result 0.0
+
+test recovery-band-past {a dip to 1.619 V leaves the band and counts} -body {
+    expr {[hold::recovery $times {1.8 1.8 1.619 1.619 1.8 1.8} 0 5 {0} 1.62 node] > 3.0}
+} -result 1
+
 test recovery-from-edge {recovery counts from the edge before the dip} -body {
     format %.3f [hold::recovery $times $dip 0 5 {0.5} 1.62 node]
 } -result 3.050
@@ -172,6 +180,17 @@ test cycle-late {a late pair is the cause of the carry delay} -body {
 
 test cycle-both-rails {both carry rails rising fails} -body {
     hold::cycle_figures [cycle_waves early v(co_f_early) {0 0 9.0e-9 0 9.4e-9 1.8 12e-9 1.8}] \
+        early early $short_cycle $vdd
+} -returnCodes error -match glob -result {*both rails of co rise*}
+
+test cycle-held-rail-inside {a held rail up to 0.89 V is a glitch, not a rise} -body {
+    set item [hold::cycle_figures [cycle_waves early v(co_f_early) {0 0 9.0e-9 0 9.2e-9 0.89 12e-9 0.01}] \
+        early early $short_cycle $vdd]
+    format %.2f [dict get $item co glitch]
+} -result 0.89
+
+test cycle-held-rail-past {a held rail at 0.91 V fails} -body {
+    hold::cycle_figures [cycle_waves early v(co_f_early) {0 0 9.0e-9 0 9.2e-9 0.91 12e-9 0.01}] \
         early early $short_cycle $vdd
 } -returnCodes error -match glob -result {*both rails of co rise*}
 

@@ -56,10 +56,11 @@ the evaluating rail never reaches its level, stops the bench.
 
 ## Checks of the bench
 
-`tests/hold.test` holds the tcltest cases of the reader: recoveries just past
-and just inside the stage time, picks of the worst cycle in both orders, a
-node that never recovers, and missing, cut, garbled and backwards waveform
-files. Two cases run ngspice:
+`tests/hold.test` holds the tcltest cases of the reader: dips just inside
+and just past the 0.9 VDD band, recoveries just inside and just past the
+stage time, a held rail just under and just over half the supply, picks of
+the worst cycle in both orders, a node that never recovers, and missing,
+cut, garbled and backwards waveform files. Two cases run ngspice:
 
 - `tests/cases/hold_keeper_recovery.tcl` draws 4 fC off a held node (the
   keeper, the output inverter and the `dco_f` capacitance of

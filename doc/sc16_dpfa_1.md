@@ -184,12 +184,14 @@ run of this layout, and every hold and evaluation row of the cell holds.
 | `ds_t` | 010 to 011 | early | 1.696 |
 
 No held node falls below 0.9 VDD, so there is nothing to recover from within
-a stage. The deepest dips come with a late B pair. While B is still in the
-spacer with EC high, both B devices sit at 0.36 V and conduct a little from
-the discharged `cc` node, so the `cx` or `cm` node under the held side sags
-and shares its loss with the dynamic node once A connects them. The keeper
-then holds the node against the leakage of the off path, which at the end
-of a 500 ns phase leaves it within 6 mV of VPWR. In the evaluation bench the
+a stage. The deepest dips come with a late B pair. A rerun of the worst
+cycle (000 to 110, B late) with the internal nodes saved shows how. When B_T
+rises, `cm` falls, and its partner `dm` on the next met2 level, which floats,
+is pulled down with it. `dco_f` reaches `dm` through the A_T device and feeds
+it until `dm` sits a threshold under VPWR (1.47 V), so `dco_f` falls to
+1.686 V about 570 ps after B_T. The keeper brings it back to 1.797 V in the
+following 1.2 ns. At the end of a 500 ns phase the keeper holds every held node
+within 6 mV of VPWR against the leakage of the off path. In the evaluation bench the
 slowest cycle is a carry that waits for a late CI pair (010 to 001 at ss,
 125 C, 0.784 ns from the CI rail), and the slowest sum takes 0.688 ns from ES.
 
