@@ -82,6 +82,16 @@ proc energy::check_sequence {sequence} {
     }
 }
 
+# model header of a run outside the sign-off, which writes its own
+proc energy::write_header {path process temperature} {
+    global env
+    set channel [open $path w]
+    puts $channel "* $process, $temperature C"
+    puts $channel ".lib \"[file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]\" $process"
+    puts $channel ".temp $temperature"
+    close $channel
+}
+
 # a finite number; Tcl reads nan and inf as doubles
 proc energy::number {value} {
     expr {[string is double -strict $value] && $value == $value && abs($value) < 1e300}

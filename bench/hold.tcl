@@ -148,7 +148,7 @@ proc hold_bench::records {folder segments vdd} {
     foreach order $hold::orders {
         set waves [hold::read_waves [file join $folder $order.txt] [vectors $order]]
         foreach cycle [hold::cycles $segments] {
-            lappend records [hold::cycle_figures $waves $order $order $cycle $vdd]
+            lappend records [hold::cycle_figures $waves $order $cycle $vdd]
         }
     }
     return $records

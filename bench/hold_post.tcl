@@ -231,14 +231,14 @@ proc hold::recovery {times values from to events level what} {
 # held node's recovery, lowest level and level at the end of the phase, the
 # held rail's highest level, and the evaluating rail's delays to half and
 # 0.9 of the supply from the edge that starts its evaluation.
-proc hold::cycle_figures {waves instance order cycle vdd} {
+proc hold::cycle_figures {waves order cycle vdd} {
     lassign $cycle segment number start previous symbol
     set times [dict get $waves time]
     set start [expr {$start * 1e-9}]
     set end [expr {$start + [time_of $segment period] * 1e-9}]
     set half [expr {$vdd / 2.0}]
     set high [expr {0.9 * $vdd}]
-    set label "$instance cycle $number of $segment ([energy::inputs $previous] to [energy::inputs $symbol])"
+    set label "$order cycle $number of $segment ([energy::inputs $previous] to [energy::inputs $symbol])"
 
     set result [dict create segment $segment cycle $number order $order \
         from [energy::inputs $previous] to [energy::inputs $symbol]]
@@ -251,21 +251,21 @@ proc hold::cycle_figures {waves instance order cycle vdd} {
             set pair [string range $order 5 end]
             set rail [energy::rising $symbol $pair]
             set edge [expr {$start + ([time_of $segment late] - 0.1) * 1e-9}]
-            set arrival [rise_time $times [wave $waves v(${rail}_$instance)] $edge $end $half "$rail in $label"]
+            set arrival [rise_time $times [wave $waves v(${rail}_$order)] $edge $end $half "$rail in $label"]
             lappend events $arrival
             set cause [expr {max($cause, $arrival)}]
         }
 
         set node [held_node $symbol $output]
-        set held [wave $waves v(x$instance.$node)]
+        set held [wave $waves v(x$order.$node)]
         set rail [held_rail $symbol $output]
         set rising [energy::rising $symbol $output]
-        set evaluating [wave $waves v(${rising}_$instance)]
+        set evaluating [wave $waves v(${rising}_$order)]
         set item [dict create node $node \
             recovery [recovery $times $held $evaluate $end $events $high "$node in $label"] \
             low [extreme $times $held $evaluate $end min] \
             end [value_at $times $held $end] \
-            glitch [extreme $times [wave $waves v(${rail}_$instance)] $evaluate $end max] \
+            glitch [extreme $times [wave $waves v(${rail}_$order)] $evaluate $end max] \
             half [expr {[rise_time $times $evaluating $cause $end $half "$rising in $label"] - $cause}] \
             high [expr {[rise_time $times $evaluating $cause $end $high "$rising in $label"] - $cause}]]
         if {[dict get $item glitch] >= $half} {

@@ -165,7 +165,7 @@ test window-outside {a window past the waveform fails} -body {
 # one cycle from a waveform
 
 test cycle-early {recovery, glitch and delays of one early cycle} -body {
-    set item [hold::cycle_figures [cycle_waves early] early early $short_cycle $vdd]
+    set item [hold::cycle_figures [cycle_waves early] early $short_cycle $vdd]
     set carry [dict get $item co]
     list [dict get $carry node] [format %.1f [expr {[dict get $carry recovery] * 1e12}]] \
         [format %.3f [dict get $carry low]] [format %.3f [dict get $carry glitch]] \
@@ -174,32 +174,32 @@ test cycle-early {recovery, glitch and delays of one early cycle} -body {
 } -result {dco_f 200.0 1.500 0.010 200.0 360.0 ds_t 270.0}
 
 test cycle-late {a late pair is the cause of the carry delay} -body {
-    set item [hold::cycle_figures [cycle_waves late_b] late_b late_b $short_cycle $vdd]
+    set item [hold::cycle_figures [cycle_waves late_b] late_b $short_cycle $vdd]
     format %.1f [expr {[dict get $item co half] * 1e12}]
 } -result 212.5
 
 test cycle-both-rails {both carry rails rising fails} -body {
     hold::cycle_figures [cycle_waves early v(co_f_early) {0 0 9.0e-9 0 9.4e-9 1.8 12e-9 1.8}] \
-        early early $short_cycle $vdd
+        early $short_cycle $vdd
 } -returnCodes error -match glob -result {*both rails of co rise*}
 
 test cycle-held-rail-inside {a held rail up to 0.89 V is a glitch, not a rise} -body {
     set item [hold::cycle_figures [cycle_waves early v(co_f_early) {0 0 9.0e-9 0 9.2e-9 0.89 12e-9 0.01}] \
-        early early $short_cycle $vdd]
+        early $short_cycle $vdd]
     format %.2f [dict get $item co glitch]
 } -result 0.89
 
 test cycle-held-rail-past {a held rail at 0.91 V fails} -body {
     hold::cycle_figures [cycle_waves early v(co_f_early) {0 0 9.0e-9 0 9.2e-9 0.91 12e-9 0.01}] \
-        early early $short_cycle $vdd
+        early $short_cycle $vdd
 } -returnCodes error -match glob -result {*both rails of co rise*}
 
 test cycle-no-evaluation {an evaluating rail that stays low fails} -body {
-    hold::cycle_figures [cycle_waves early v(s_f_early) {0 0 12e-9 0}] early early $short_cycle $vdd
+    hold::cycle_figures [cycle_waves early v(s_f_early) {0 0 12e-9 0}] early $short_cycle $vdd
 } -returnCodes error -match glob -result {*s_f in early cycle 1 of short*does not rise*}
 
 test cycle-missing-vector {a waveform without a held node fails} -body {
-    hold::cycle_figures [dict remove [cycle_waves early] v(xearly.dco_f)] early early $short_cycle $vdd
+    hold::cycle_figures [dict remove [cycle_waves early] v(xearly.dco_f)] early $short_cycle $vdd
 } -returnCodes error -match glob -result {*no waveform of v(xearly.dco_f)*}
 
 # picks and figures

@@ -30,15 +30,6 @@ set corners {
     eval ss 125
 }
 
-proc header {path process temperature} {
-    global env
-    set channel [open $path w]
-    puts $channel "* $process, $temperature C"
-    puts $channel ".lib \"[file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]\" $process"
-    puts $channel ".temp $temperature"
-    close $channel
-}
-
 # every hvt pfet of the netlist takes the new size
 proc resized {source target width length} {
     set channel [open $source r]
@@ -71,7 +62,7 @@ foreach size $sizes {
     foreach {mode process temperature} $corners {
         set run [file join $folder $name ${mode}_${process}_$temperature]
         file mkdir $run
-        header [file join $run header.spice] $process $temperature
+        energy::write_header [file join $run header.spice] $process $temperature
         lappend jobs [list $size $mode $process $temperature $run [file join $folder $name.spice]]
     }
 }

@@ -19,11 +19,7 @@ file mkdir $folder
 set vdd 1.8
 
 set header [file join $folder header.spice]
-set channel [open $header w]
-puts $channel "* $corner, 25 C"
-puts $channel ".lib \"[file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]\" $corner"
-puts $channel ".temp 25"
-close $channel
+energy::write_header $header $corner 25
 
 # early order only, with an ammeter in front of every input pin
 set sequence [energy::sequence]

@@ -18,10 +18,7 @@ set high [expr {0.9 * $vdd}]
 set half [expr {$vdd / 2.0}]
 
 set header [file join $folder header.spice]
-set channel [open $header w]
-puts $channel ".lib \"[file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]\" tt"
-puts $channel ".temp 25"
-close $channel
+energy::write_header $header tt 25
 
 # three cycles that move every rail
 set segments {short {0 7 3 4}}

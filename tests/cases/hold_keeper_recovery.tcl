@@ -60,10 +60,7 @@ set inverter_p [device XMCOFP]
 set inverter_n [device XMCOFN]
 lassign [node_capacitance dco_f] total gates
 
-set channel [open [file join $folder header.spice] w]
-puts $channel ".lib \"[file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]\" ff"
-puts $channel ".temp 125"
-close $channel
+energy::write_header [file join $folder header.spice] ff 125
 
 # held node, its inverter and keeper, and a charge drawn off in 20 ps
 set channel [open [file join $folder keeper.sp] w]
