@@ -1,0 +1,172 @@
+# Tests of the committed layouts as Magic loads them
+
+package require tcltest 2
+namespace import ::tcltest::*
+configure {*}$argv
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+
+# Load CELL from FOLDER in a batch Magic; returns a dict of the warnings
+# Magic printed about mask hints and the hints it holds afterwards
+proc load_cell {folder cell} {
+    global env
+    set path [file join $folder $cell.mag]
+    if {![file readable $path]} {
+        error "magic_load: no layout $path"
+    }
+    set channel [open $path r]
+    set first [gets $channel]
+    close $channel
+    if {$first ne "magic"} {
+        error "magic_load: $path is not a Magic layout"
+    }
+
+    set script [file join [temporaryDirectory] magic_load_[pid].tcl]
+    set channel [open $script w]
+    puts $channel "load $cell"
+    puts $channel "foreach item \[property\] {"
+    puts $channel "    if {\[string match MASKHINTS_* \[lindex \$item 0\]\]} {puts \"hint \$item\"}"
+    puts $channel "}"
+    puts $channel "puts loaded"
+    puts $channel "quit -noprompt"
+    close $channel
+
+    set rc [file join $env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
+    set here [pwd]
+    cd $folder
+    set failed [catch {exec magic -dnull -noconsole -rcfile $rc $script < /dev/null 2>@1} output]
+    cd $here
+    file delete $script
+    if {$failed} {
+        error "magic_load: Magic failed on $path: $output"
+    }
+    if {![regexp "\nCell $cell read from " "\n$output"] || ![regexp {\nloaded\n?$} $output]
+            || [regexp -line {^(Creating new cell|File .* contained format error|Cell .* has technology .*)$} $output]} {
+        error "magic_load: Magic did not read $path:\n$output"
+    }
+
+    set warnings {}
+    set hints [dict create]
+    foreach line [split $output \n] {
+        if {[string match -nocase *mask-hint* $line]} {
+            lappend warnings $line
+        } elseif {[regexp {^hint (MASKHINTS_\S+) (.*)$} $line -> name value]} {
+            dict set hints $name $value
+        }
+    }
+    dict create warnings $warnings hints $hints
+}
+
+# hints as a file writes them
+proc file_hints {path} {
+    set hints [dict create]
+    set channel [open $path r]
+    while {[gets $channel line] >= 0} {
+        if {[regexp {^string (MASKHINTS_\S+) (.*)$} $line -> name value]} {
+            dict set hints $name $value
+        }
+    }
+    close $channel
+    return $hints
+}
+
+proc boxes {value} {
+    set result {}
+    foreach {x1 y1 x2 y2} $value {
+        lappend result [list $x1 $y1 $x2 $y2]
+    }
+    lsort $result
+}
+
+# a layout of one metal1 box with the given properties section
+proc small_layout {name properties} {
+    set folder [file join [temporaryDirectory] magic_load_case]
+    file mkdir $folder
+    set channel [open [file join $folder $name.mag] w]
+    puts $channel "magic\ntech sky130A\nmagscale 1 2\ntimestamp 1797708667"
+    puts $channel "<< metal1 >>\nrect 0 0 100 100"
+    puts $channel "<< properties >>\n$properties<< end >>"
+    close $channel
+    return $folder
+}
+
+# the committed layouts
+foreach cell {sc16_dpfa_1 sc16_tap_1} {
+    test hints-whole-$cell "$cell: Magic holds every mask hint of the file" -body {
+        set loaded [load_cell [file join $root mag] $cell]
+        set written [file_hints [file join $root mag $cell.mag]]
+        set result {}
+        foreach name [lsort [dict keys $written]] {
+            lappend result $name [expr {[dict exists $loaded hints $name]
+                && [boxes [dict get $loaded hints $name]] eq [boxes [dict get $written $name]]}]
+        }
+        list [dict size $written] $result
+    } -result [list 2 {MASKHINTS_NSDM 1 MASKHINTS_PSDM 1}]
+
+    # Magic 8.3.629 prints this warning once for every complete box of a
+    # MASKHINTS_ line, also on the kit's own cells and on a file it saved
+    # itself (signoff/pending, brief:miss:magic_hint_warning)
+    test hints-quiet-$cell "$cell: loads with no mask-hint warning" -constraints knownMiss -body {
+        dict get [load_cell [file join $root mag] $cell] warnings
+    } -result {}
+}
+
+# the loader itself
+test load-no-hints {a layout without hints loads quietly} -body {
+    set folder [small_layout quiet "string LEFclass CORE\n"]
+    load_cell $folder quiet
+} -result {warnings {} hints {}}
+
+test load-hint-warning {a hint of five values is reported} -body {
+    set folder [small_layout loud "string MASKHINTS_NSDM 0 0 100 50 7\n"]
+    set loaded [load_cell $folder loud]
+    list [llength [dict get $loaded warnings]] [dict get $loaded hints]
+} -result {1 {MASKHINTS_NSDM {0 0 100 50}}}
+
+test load-kit-cell {the kit's tap cell gives the same warning} -body {
+    global env
+    set folder [file join [temporaryDirectory] magic_load_kit]
+    file mkdir $folder
+    file copy -force [file join $env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd mag sky130_fd_sc_hd__tapvpwrvgnd_1.mag] $folder
+    set loaded [load_cell $folder sky130_fd_sc_hd__tapvpwrvgnd_1]
+    list [llength [dict get $loaded warnings]] [dict size [dict get $loaded hints]]
+} -cleanup {
+    file delete -force $folder
+} -result {2 2}
+
+test load-missing {a missing layout fails} -body {
+    load_cell [file join [temporaryDirectory] magic_load_case] nothere
+} -returnCodes error -match glob -result {magic_load: no layout *nothere.mag}
+
+test load-garbled {a file that is not a layout fails} -setup {
+    set folder [file join [temporaryDirectory] magic_load_case]
+    file mkdir $folder
+    set channel [open [file join $folder garbled.mag] w]
+    puts $channel "garbage\n<< end >>"
+    close $channel
+} -body {
+    load_cell $folder garbled
+} -returnCodes error -match glob -result {magic_load: * is not a Magic layout}
+
+test load-cut {a layout cut inside a box is not read} -setup {
+    set folder [file join [temporaryDirectory] magic_load_case]
+    file mkdir $folder
+    set channel [open [file join $folder cut.mag] w]
+    puts $channel "magic\ntech sky130A\n<< metal1 >>\nrect 0 0"
+    close $channel
+} -body {
+    load_cell $folder cut
+} -returnCodes error -match glob -result {magic_load: Magic did not read *}
+
+test load-kit-name {a layout of another kit is not read} -setup {
+    set folder [file join [temporaryDirectory] magic_load_case]
+    file mkdir $folder
+    set channel [open [file join $folder other.mag] w]
+    puts $channel "magic\ntech nokit\n<< metal1 >>\nrect 0 0 100 100\n<< end >>"
+    close $channel
+} -body {
+    load_cell $folder other
+} -returnCodes error -match glob -result {magic_load: Magic did not read *}
+
+file delete -force [file join [temporaryDirectory] magic_load_case]
+cleanupTests
