@@ -2,6 +2,7 @@
 
 CELLS      := sc16_dpfa_1 sc16_tap_1
 DRAWN      := sc16_dpfa_1
+KIT_CELLS  := sky130_fd_sc_hd__fa_1
 PDK        ?= sky130A
 BUILD      := build
 PYTHON_EXE ?= python3
@@ -15,14 +16,15 @@ endif
 GDS := $(CELLS:%=$(BUILD)/gds/%.gds)
 LEF := $(CELLS:%=$(BUILD)/lef/%.lef)
 MAG := $(DRAWN:%=$(BUILD)/mag/%.mag)
+REFERENCE := $(KIT_CELLS:%=$(BUILD)/extracted/%.spice)
 
 export PDK_ROOT
 
 .DELETE_ON_ERROR:
 
-.PHONY: all gds lef mag extract captable views test unit signoff draw clean
+.PHONY: all gds lef mag extract reference captable views test unit signoff draw clean
 
-all: gds lef mag captable
+all: gds lef mag captable reference
 
 gds: $(GDS)
 
@@ -46,6 +48,12 @@ $(BUILD)/gds/%.gds $(BUILD)/lef/%.lef $(BUILD)/drc/%.rpt: mag/%.mag tech/magic/b
 extract: gds lef
 	signoff extract $(CONFIG) $(CELLS)
 
+# kit cells that our benches run beside ours, extracted by the same command
+reference: $(REFERENCE)
+
+$(BUILD)/extracted/sky130_fd_sc_hd__%.spice:
+	signoff extract $(CONFIG) sky130_fd_sc_hd__$*
+
 # net capacitance of sc16_dpfa_1 beside its partner nets
 captable: extract
 	tclsh bench/captable.tcl $(BUILD)/extracted/sc16_dpfa_1.spice bench/partners/sc16_dpfa_1.tcl $(BUILD)/captable/sc16_dpfa_1.md
@@ -59,7 +67,7 @@ views: lef captable
 draw: mag
 	cp $(MAG) mag/
 
-unit:
+unit: reference
 	tclsh tests/all.tcl
 
 signoff: all

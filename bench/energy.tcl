@@ -4,6 +4,7 @@
 source [file join [file dirname [file normalize [info script]]] energy_post.tcl]
 
 namespace eval energy_bench {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
     variable cell sc16_dpfa_1
     variable reference sky130_fd_sc_hd__fa_1
     variable load 10f
@@ -20,7 +21,9 @@ namespace eval energy_bench {
 }
 
 # Measured runs: every data order and fa_1 on the short cycle and, at ff, the
-# same cells again on the long cycle, which follows in the same transient
+# same cells again on the long cycle, which follows in the same transient.
+# fa_1 runs from its extraction, and from the kit's schematic netlist on the
+# short cycle as a second line.
 proc energy_bench::instances {process} {
     set periods [expr {$process eq "ff" ? {short long} : {short}}]
     set result {}
@@ -31,12 +34,14 @@ proc energy_bench::instances {process} {
         }
         lappend result [dict create name ${prefix}fa1 kind fa1 period $period order early]
     }
+    lappend result [dict create name fa1_schematic kind fa1_schematic period short order early]
     return $result
 }
 
 # cell instance that carries a run
 proc energy_bench::cell_of {instance} {
-    expr {[dict get $instance kind] eq "fa1" ? "fa1" : [dict get $instance order]}
+    set kind [dict get $instance kind]
+    expr {$kind eq "dpfa" ? [dict get $instance order] : $kind}
 }
 
 proc energy_bench::ns {value} {
@@ -146,7 +151,25 @@ proc energy_bench::charge_measure {measuresName samplesName name source from to}
     lappend measures ".meas tran $name param='([lindex $ends 1] - [lindex $ends 0]) * 1e-12'"
 }
 
-# Copy the kit's fa_1 subcircuit into the run folder
+# fa_1 as `signoff extract` wrote it for the build (make reference)
+proc energy_bench::extracted_reference {} {
+    variable reference
+    variable root
+    set path [file join $root build extracted $reference.spice]
+    if {![file readable $path]} {
+        error "energy: no extracted $reference at $path (make reference)"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    if {![regexp -nocase -line "^\\.subckt\\s+$reference\\s" $text] || ![regexp -nocase -line {^\.ends} $text]} {
+        error "energy: no complete $reference in $path"
+    }
+    return $path
+}
+
+# Copy the kit's fa_1 subcircuit into the run folder, renamed with a
+# _schematic suffix so that it can sit beside the extracted one
 proc energy_bench::copy_reference {folder} {
     variable reference
     global env
@@ -155,8 +178,9 @@ proc energy_bench::copy_reference {folder} {
     set lines {}
     set inside 0
     while {[gets $channel line] >= 0} {
-        if {[regexp -nocase "^\\.subckt\\s+$reference\\s" $line]} {
+        if {[regexp -nocase "^\\.subckt\\s+${reference}(\\s.*)$" $line -> rest]} {
             set inside 1
+            set line ".subckt ${reference}_schematic$rest"
         }
         if {$inside} {
             lappend lines $line
@@ -169,7 +193,7 @@ proc energy_bench::copy_reference {folder} {
     if {[llength $lines] == 0 || ![regexp -nocase {^\.ends} [lindex $lines end]]} {
         error "energy: no complete $reference in $library"
     }
-    set path [file join $folder $reference.spice]
+    set path [file join $folder ${reference}_schematic.spice]
     set channel [open $path w]
     puts $channel "* $reference, copied from the PDK's schematic netlist"
     puts $channel [join $lines \n]
@@ -177,9 +201,10 @@ proc energy_bench::copy_reference {folder} {
     return $path
 }
 
-# Deck of one corner. With pins, a zero-volt ammeter sits between each
-# driver and its input pin, and the pin charge is measured as well.
-proc energy_bench::write_deck {path header netlist reference_netlist instances sequence vdd {pins 0}} {
+# Deck of one corner. References map each kind of reference instance to
+# its netlist and subcircuit. With pins, a zero-volt ammeter sits between
+# each driver and its input pin, and the pin charge is measured as well.
+proc energy_bench::write_deck {path header netlist references instances sequence vdd {pins 0}} {
     variable cell
     variable reference
     variable load
@@ -212,7 +237,9 @@ proc energy_bench::write_deck {path header netlist reference_netlist instances s
     lappend deck "* $cell energy balance beside $reference, $cycles cycles of each period"
     lappend deck ".include \"$header\""
     lappend deck ".include \"$netlist\""
-    lappend deck ".include \"$reference_netlist\""
+    dict for {kind item} $references {
+        lappend deck ".include \"[lindex $item 0]\""
+    }
     lappend deck ".option reltol=1e-3 chgtol=1e-17"
     lappend deck ""
     lappend deck ".subckt sc16_energy_driver in out supply"
@@ -289,7 +316,11 @@ proc energy_bench::write_deck {path header netlist reference_netlist instances s
                 lappend deck "CLOAD_${name}_$output ${output}_$name 0 $load"
                 lappend saved v(${output}_$name)
             }
-            lappend deck [instance_line $name $reference [ports $reference_netlist $reference] $nodes]
+            if {![dict exists $references $kind]} {
+                error "energy: no netlist for the $kind instance"
+            }
+            lassign [dict get $references $kind] reference_netlist subckt
+            lappend deck [instance_line $name $subckt [ports $reference_netlist $subckt] $nodes]
         }
         lappend deck ""
     }
@@ -382,6 +413,7 @@ proc energy_bench::write_deck {path header netlist reference_netlist instances s
 
 proc energy_bench::main {} {
     variable cell
+    variable reference
     global env
     foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER SIGNOFF_PROCESS SIGNOFF_VDD PDK_ROOT} {
         if {![info exists env($name)] || $env($name) eq ""} {
@@ -398,9 +430,11 @@ proc energy_bench::main {} {
     set sequence [energy::sequence]
     energy::check_sequence $sequence
     set instances [instances $env(SIGNOFF_PROCESS)]
-    set reference_netlist [copy_reference $folder]
+    set references [dict create \
+        fa1 [list [extracted_reference] $reference] \
+        fa1_schematic [list [copy_reference $folder] ${reference}_schematic]]
     write_deck [file join $folder energy.sp] [file normalize $env(SIGNOFF_HEADER)] \
-        [file normalize $env(SIGNOFF_NETLIST)] $reference_netlist $instances $sequence $vdd
+        [file normalize $env(SIGNOFF_NETLIST)] $references $instances $sequence $vdd
 
     set started [clock seconds]
     set log [energy::run_ngspice $folder energy.sp]
@@ -416,6 +450,7 @@ proc energy_bench::main {} {
     set figures [dict get $evaluated figures]
     dict set figures dpfa_energy_fj [dict get $results early mean]
     dict set figures fa1_energy_fj [dict get $results fa1 mean]
+    dict set figures fa1_schematic_energy_fj [dict get $results fa1_schematic mean]
     dict for {rail charge} [dict get $results early charges] {
         dict set figures dpfa_charge_${rail}_fc $charge
     }

@@ -341,9 +341,10 @@ proc energy::instance_figures {kind energies {inputs {}} {carry_delays {}} {sum_
 }
 
 # Library figures from the figures of every instance. Each instance is a dict
-# with name, kind (dpfa or fa1), period and order, and results maps its name to
-# its instance_figures. Periods are judged apart, because the long cycle adds
-# the leakage of a whole microsecond to every cycle, and the worst one counts.
+# with name, kind (dpfa, fa1 or fa1_schematic), period and order, and results
+# maps its name to its instance_figures. The ratios are taken to fa1, the
+# extracted fa_1. Periods are judged apart, because the long cycle adds the
+# leakage of a whole microsecond to every cycle, and the worst one counts.
 proc energy::figures {instances results} {
     set periods {}
     foreach instance $instances {
@@ -360,19 +361,21 @@ proc energy::figures {instances results} {
     foreach period $periods {
         set cell {}
         set reference {}
+        set schematic {}
         foreach instance $instances {
             if {[dict get $instance period] ne $period} {
                 continue
             }
             set figures_of_instance [dict get $results [dict get $instance name]]
-            if {[dict get $instance kind] eq "dpfa"} {
-                lappend cell $figures_of_instance
-            } else {
-                lappend reference $figures_of_instance
+            switch -- [dict get $instance kind] {
+                dpfa { lappend cell $figures_of_instance }
+                fa1 { lappend reference $figures_of_instance }
+                fa1_schematic { lappend schematic $figures_of_instance }
+                default { error "energy: no kind [dict get $instance kind]" }
             }
         }
-        if {[llength $cell] == 0 || [llength $reference] != 1} {
-            error "energy: period $period needs sc16_dpfa_1 instances and exactly one fa_1 instance"
+        if {[llength $cell] == 0 || [llength $reference] != 1 || [llength $schematic] > 1} {
+            error "energy: period $period needs sc16_dpfa_1 instances, exactly one fa_1 instance and at most one schematic fa_1"
         }
         set reference [lindex $reference 0]
 
@@ -395,6 +398,10 @@ proc energy::figures {instances results} {
             dpfa_input_spread_pct [expr {100.0 * [spread $inputs] / [stats::mean $energies]}] \
             dpfa_ec_to_co_spread_ps [spread $carry] \
             dpfa_es_to_s_spread_ps [spread $sum]]
+        if {[llength $schematic] == 1} {
+            dict set row fa1_schematic_ned_pct [dict get [lindex $schematic 0] ned]
+            dict set row fa1_schematic_nsd_pct [dict get [lindex $schematic 0] nsd]
+        }
         dict for {figure value} $row {
             if {![dict exists $figures $figure] || $value > [dict get $figures $figure]} {
                 dict set figures $figure $value

@@ -243,7 +243,30 @@ test periods-apart {inputs of the two periods are not mixed} -body {
 test periods-reference {each period needs its fa_1} -body {
     set cell [figures_of [repeat 100.0] [repeat 60.0] [repeat 250.0] [repeat 200.0]]
     energy::figures [list [dict create name early kind dpfa period short order early]] [dict create early $cell]
-} -returnCodes error -result {energy: period short needs sc16_dpfa_1 instances and exactly one fa_1 instance}
+} -returnCodes error -result {energy: period short needs sc16_dpfa_1 instances, exactly one fa_1 instance and at most one schematic fa_1}
+
+# The ratios take the extracted fa_1, whichever of the two fa_1 lines
+# has the larger NED
+proc with_schematic {extracted schematic} {
+    set cell [figures_of [with_cycle 98.0 0 100.0] [repeat 60.0] [repeat 250.0] [repeat 200.0]]
+    set instances [list \
+        [dict create name early kind dpfa period short order early] \
+        [dict create name fa1 kind fa1 period short order early] \
+        [dict create name fa1_schematic kind fa1_schematic period short order early]]
+    set figures [energy::figures $instances [dict create early $cell fa1 $extracted fa1_schematic $schematic]]
+    lmap name {fa1_ned_pct fa1_schematic_ned_pct dpfa_ned_over_fa1} {format %.4f [dict get $figures $name]}
+}
+test schematic-lower {schematic fa_1 below the extracted one} -body {
+    with_schematic [figures_of [with_cycle 4.0 0 10.0]] [figures_of [with_cycle 8.0 0 10.0]]
+} -result {60.0000 20.0000 0.0333}
+test schematic-higher {schematic fa_1 above the extracted one} -body {
+    with_schematic [figures_of [with_cycle 8.0 0 10.0]] [figures_of [with_cycle 4.0 0 10.0]]
+} -result {20.0000 60.0000 0.1000}
+test schematic-kind {an unknown kind fails} -body {
+    set cell [figures_of [repeat 100.0] [repeat 60.0] [repeat 250.0] [repeat 200.0]]
+    energy::figures [list [dict create name early kind dpfa period short order early] \
+        [dict create name other kind fa2 period short order early]] [dict create early $cell other $cell]
+} -returnCodes error -result {energy: no kind fa2}
 
 # delays start at the later of the evaluate edge and the last pair
 test delay-late-pair {a pair after the evaluate edge shortens the delay} -body {
@@ -388,9 +411,58 @@ test deck-levels {fa_1 input changes only with its bit} -body {
     set last 0
     list [energy_bench::level_points short 0 {0 1 1 0} last 1.8 0] $last
 } -result {{5.4000n 1.8 5.5000n 0 13.4000n 0 13.5000n 1.8} 0}
-test deck-instances {long cycle only at ff} {
+test deck-instances {long cycle only at ff, schematic fa_1 only on the short one} {
     list [lmap item [energy_bench::instances tt] {dict get $item name}] [lmap item [energy_bench::instances ff] {energy_bench::cell_of $item}]
-} {{early late_a late_b late_ci fa1} {early late_a late_b late_ci fa1 early late_a late_b late_ci fa1}}
+} {{early late_a late_b late_ci fa1 fa1_schematic} {early late_a late_b late_ci fa1 early late_a late_b late_ci fa1 fa1_schematic}}
+
+# fa_1 netlists
+test reference-extracted {the extracted fa_1 of the build} -body {
+    set channel [open [energy_bench::extracted_reference] r]
+    set text [read $channel]
+    close $channel
+    list [regexp -line {^\* sky130_fd_sc_hd__fa_1, extracted by Magic$} $text] [regexp {\nC\S* } $text]
+} -result {1 1}
+test reference-missing {no extracted fa_1 fails} -setup {
+    set saved $energy_bench::root
+    set energy_bench::root [file join [temporaryDirectory] noproject]
+} -body {
+    energy_bench::extracted_reference
+} -cleanup {
+    set energy_bench::root $saved
+} -returnCodes error -match glob -result {energy: no extracted sky130_fd_sc_hd__fa_1 at *noproject/build/extracted/sky130_fd_sc_hd__fa_1.spice (make reference)}
+test reference-cut {an extracted fa_1 without its .ends fails} -setup {
+    set saved $energy_bench::root
+    set energy_bench::root [file join [temporaryDirectory] cutproject]
+    file mkdir [file join $energy_bench::root build extracted]
+    set channel [open [file join $energy_bench::root build extracted sky130_fd_sc_hd__fa_1.spice] w]
+    puts $channel ".subckt sky130_fd_sc_hd__fa_1 A B CIN VGND VNB VPB VPWR COUT SUM\nX0 a b c d sky130_fd_pr__nfet_01v8 w=0.42 l=0.15"
+    close $channel
+} -body {
+    energy_bench::extracted_reference
+} -cleanup {
+    file delete -force $energy_bench::root
+    set energy_bench::root $saved
+} -returnCodes error -match glob -result {energy: no complete sky130_fd_sc_hd__fa_1 in *}
+test reference-schematic {the kit's schematic fa_1 is renamed for the deck} -setup {
+    set folder [file join [temporaryDirectory] energy_copy]
+    file mkdir $folder
+} -body {
+    set path [energy_bench::copy_reference $folder]
+    list [file tail $path] [energy_bench::ports $path sky130_fd_sc_hd__fa_1_schematic] \
+        [catch {energy_bench::ports $path sky130_fd_sc_hd__fa_1}]
+} -cleanup {
+    file delete -force $folder
+} -result {sky130_fd_sc_hd__fa_1_schematic.spice {A B CIN VGND VNB VPB VPWR COUT SUM} 1}
+test deck-reference-kind {an instance of a kind with no netlist fails} -setup {
+    set folder [file join [temporaryDirectory] energy_kind]
+    file mkdir $folder
+} -body {
+    energy_bench::write_deck [file join $folder deck.sp] header.spice [file join $root cdl sc16_dpfa_1.cdl] \
+        [dict create fa1 [list [energy_bench::extracted_reference] sky130_fd_sc_hd__fa_1]] \
+        [energy_bench::instances tt] $sequence $vdd
+} -cleanup {
+    file delete -force $folder
+} -returnCodes error -result {energy: no netlist for the fa1_schematic instance}
 
 # runs of the bench, in a folder of their own
 proc run_bench {folder netlist process corner} {

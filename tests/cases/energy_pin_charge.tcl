@@ -25,7 +25,7 @@ energy::write_header $header $corner 25
 set sequence [energy::sequence]
 set instances [list [dict create name early kind dpfa period short order early]]
 energy_bench::write_deck [file join $folder pins.sp] $header $netlist \
-    [energy_bench::copy_reference $folder] $instances $sequence $vdd 1
+    [dict create] $instances $sequence $vdd 1
 set values [stats::read_measures [energy::run_ngspice $folder pins.sp]]
 
 # The driver supply gives the pin current only while its rail is high, which

@@ -30,6 +30,7 @@ first cells are the well tap `sc16_tap_1` and the dual-rail full adder
     make          # GDS, LEF, DRC reports, redrawn layouts and the capacitance table, under build/
     make test     # the tcltest suites, then the sign-off run
     make captable # capacitance of every net of sc16_dpfa_1 beside its partner (doc/captable.md)
+    make reference # sky130_fd_sc_hd__fa_1 extracted by signoff extract, for the energy bench
 
 The generated layouts are redrawn from `mag/draw/` into `build/mag/` on every
 build, and the sign-off compares them with the committed `.mag` files. The
