@@ -306,6 +306,11 @@ and again on the V3t layout, so they stay listed as ``brief:miss:`` rows. The fi
 those copies and from the contact and sheet resistances in the kit's Magic
 technology file.
 
+A second draw of fourteen faults on the V3t layout and schematic, with
+another seed, was made at the third review. Thirteen were caught by drc, lvs,
+pex or lef. The three survivors fall in the classes of D1 and D3, so they are
+added to those rows and have no case files of their own.
+
 .. list-table::
    :header-rows: 1
    :widths: 4 30 8 30 28
@@ -318,7 +323,8 @@ technology file.
    * - D1
      - One of the li1-to-met1 cuts of the VPWR rail removed
        (``draw_vpwr_cut.patch``), one of 40 on the first layout and of 56 on
-       the V3t layout.
+       the V3t layout. The second draw removed another of the 56, which
+       survived as well.
      - none
      - None needed. The li1 under the rail carries the current 0.46 um to
        the next cut on each side, about 35 ohm each way (12.8 ohm per
@@ -346,7 +352,8 @@ technology file.
      - A 2.1 x 0.17 um met1 stub on S_T (``draw_sum_stub.patch``). On the
        first layout S_T went from 2.569 to 2.678 fF of wiring against
        2.570 fF on S_F, and on the V3t layout from 1.896 to 2.036 fF against
-       1.896 fF.
+       1.896 fF. The second draw added 0.5 um met1 stubs on S_F (0.053 fF)
+       and on S_T (0.079 fF), which survive once the LEF is refreshed.
      - minor
      - None yet. The extra 0.14 fF is 0.25 fC on the cycles where S_T rises,
        about 0.17 % of the 273 fJ per cycle of the V3t cell at tt, so NED
