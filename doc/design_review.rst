@@ -31,7 +31,7 @@ First review
        NSD 1 %.
      - Energy bench of the sign-off on the extracted V3t layout, all 64
        transitions in four data orders at every CI corner: NED 2.36 to
-       2.62 %, NSD 0.54 to 0.63 % (whole sign-off run, rows ``dpfa_ned`` and
+       2.60 %, NSD 0.54 to 0.62 % (whole sign-off run, rows ``dpfa_ned`` and
        ``dpfa_nsd`` met). The variants are compared in
        ``doc/study/README.md``.
    * - R2
@@ -182,7 +182,7 @@ as the shortest simulation that shows it.
      - The benches return every pair to the spacer in precharge and apply one
        pair after the evaluate edge, each pair in turn, and judge the worst.
      - The energy bench runs the early order and each pair late in turn and
-       judges the worst (NED worst with CI late, 2.41 % at tt). The hold
+       judges the worst (NED worst with CI late, 2.43 % at tt). The hold
        and evaluation benches run the same four orders. The deepest dips of
        a held node come with a late B pair (1.686 V at ff, 125 C), and the
        slowest evaluation with a late CI pair (0.784 ns at ss, 125 C).
@@ -220,7 +220,7 @@ as the shortest simulation that shows it.
        unevenly. The two A rails still lie on different levels, and a shield
        between pairs needs a channel level that the V3t layout does not have
        free.
-     - Energy bench, row ``dpfa_input_spread``: missed at 2.54 to 2.68 %
+     - Energy bench, row ``dpfa_input_spread``: missed at 2.54 to 2.67 %
        against 1 %, listed in ``signoff/pending``. The A rails now differ by
        0.26 fF and the B rails by 0.25 fF (``doc/sc16_dpfa_1_captable.md``).
        The first V3t draw gave 3.21 to 3.36 %, mostly from A_F and B_T
@@ -249,7 +249,7 @@ and hand calculation.
      - serious
      - The input row is the spread of the summed driver energy per cycle
        over the transitions and orders. Per-pair charges stay a diagnostic.
-     - Energy bench, ``dpfa_input_spread_pct`` (2.54 to 2.68 %, missed)
+     - Energy bench, ``dpfa_input_spread_pct`` (2.54 to 2.67 %, missed)
        beside ``dpfa_charge_*_fc``, whose pairs differ by at most 0.28 fC.
    * - E2
      - One pair passing at 0.95 % while all three skew the same way gives

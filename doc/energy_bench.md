@@ -32,15 +32,21 @@ and supplies, so one transient covers all four orders.
 | input rails | one inverter per rail (nfet_01v8 0.65/0.15, pfet_01v8 1.0/0.15) on a 1.8 V source of its own, fed by an ideal PWL with 100 ps edges |
 | cell supply | VPWR and VPB of each instance on one source |
 | load | 10 fF on each of CO_T, CO_F, S_T and S_F |
-| reference | `sky130_fd_sc_hd__fa_1`, the same drivers on A, B and CIN, 10 fF on COUT and SUM, early order |
+| reference | `sky130_fd_sc_hd__fa_1` from its extraction, the same drivers on A, B and CIN, 10 fF on COUT and SUM, early order |
+| second reference | the kit's schematic netlist of fa_1, the same stimulus, 4 ns cycle only |
 | long cycle (ff only) | after the 4 ns cycles, in the same transient, the same 64 transitions on every instance with a 1 us cycle: EC rises at 500 ns and ES at 500.6 ns, the pairs at 499.4 ns and a late pair at 500.15 ns |
 
-The reference is copied at run time from the PDK's `sky130_fd_sc_hd.spice`.
-That is the kit's schematic netlist, with no diffusion areas and no wiring,
-while `sc16_dpfa_1` is simulated from its extraction. fa_1 draws next to
-nothing in a cycle where its inputs do not change, and it can hand back a
-little charge (0.7 fJ at tt) when its inputs change and its outputs hold, so
-its NED is slightly above 100 %.
+fa_1 is extracted by the same command as our cell. `make reference` runs
+`signoff extract signoff/sc16.toml sky130_fd_sc_hd__fa_1`, which writes
+`build/extracted/sky130_fd_sc_hd__fa_1.spice`, and the bench stops if that
+file is missing or cut. The ratio rows take this extraction. The kit's
+schematic netlist of fa_1, which has no diffusion areas and no wiring, is
+copied at run time from `sky130_fd_sc_hd.spice`, renamed
+`sky130_fd_sc_hd__fa_1_schematic` and printed as a second line, because the
+figures of earlier runs were taken on it. It draws about a quarter less than
+the extraction. fa_1 draws next to nothing in a cycle where its inputs do not
+change, and it can hand back a little charge when its inputs change and its
+outputs hold, so its NED is slightly above 100 %.
 
 Every cycle is checked, the warm-up included. Both rails of each output pair
 must be below 0.1 VDD 50 ps before their evaluate edge, and at 50 ps before the
@@ -57,9 +63,10 @@ Energy is the charge drawn from a supply in one cycle times VDD.
 |---|---|
 | `dpfa_ned_pct` | NED, (Emax - Emin) / Emax of the VPWR energy over the 64 transitions, worst data order |
 | `dpfa_nsd_pct` | NSD, population sigma over mean, worst data order |
-| `fa1_ned_pct`, `fa1_nsd_pct` | the same for fa_1 |
-| `dpfa_ned_over_fa1`, `dpfa_nsd_over_fa1` | ratio of the worst order to fa_1 |
+| `fa1_ned_pct`, `fa1_nsd_pct` | the same for the extracted fa_1 |
+| `dpfa_ned_over_fa1`, `dpfa_nsd_over_fa1` | ratio of the worst order to the extracted fa_1 |
 | `dpfa_energy_fj`, `fa1_energy_fj` | mean energy per cycle, 4 ns cycle, early order |
+| `fa1_schematic_ned_pct`, `fa1_schematic_nsd_pct`, `fa1_schematic_energy_fj` | the same for the schematic fa_1 |
 | `dpfa_input_spread_pct` | energy of the six driver supplies summed in each cycle, largest minus smallest over the transitions and data orders, over the cell's mean energy per cycle |
 | `dpfa_ec_to_co_spread_ps` | delay from the later of EC and the last pair to arrive (50 %) to the rising carry rail (50 %), largest minus smallest over the transitions and data orders |
 | `dpfa_es_to_s_spread_ps` | the same from ES to the rising sum rail |
@@ -151,34 +158,44 @@ ideal sources, and both put the slowest carry plus sum at 0 0 1 and 1 1 0.
 
 ## Results
 
-The extracted rows come from the whole sign-off run of the landed V3t layout
-(`signoff run signoff/sc16.toml`, SIGNOFF OPEN), and the schematic rows from
-`signoff sim signoff/sc16.toml energy --schematic`.
+The extracted rows come from `signoff sim signoff/sc16.toml energy` on the
+landed V3t layout with fa_1 from its extraction, and the whole sign-off run in
+CI of commit 15ee776 printed the same figures. The schematic rows of
+`sc16_dpfa_1` below come from `signoff sim signoff/sc16.toml energy
+--schematic`, run before fa_1 was extracted.
 
 | figure | tt 25 C | ss 125 C | ff 125 C | limit |
 |---|---|---|---|---|
-| `dpfa_ned_pct` | 2.41 | 2.62 | 2.36 | 3 |
-| `dpfa_nsd_pct` | 0.558 | 0.626 | 0.538 | 1 |
-| `fa1_ned_pct` | 101.1 | 101.2 | 101.2 | |
-| `fa1_nsd_pct` | 79.5 | 79.0 | 77.9 | |
+| `dpfa_ned_pct` | 2.43 | 2.60 | 2.36 | 3 |
+| `dpfa_nsd_pct` | 0.557 | 0.624 | 0.537 | 1 |
+| `fa1_ned_pct` | 101.9 | 101.8 | 101.5 | |
+| `fa1_nsd_pct` | 76.8 | 76.8 | 76.6 | |
 | `dpfa_ned_over_fa1` | 0.024 | 0.026 | 0.023 | 1 |
 | `dpfa_nsd_over_fa1` | 0.007 | 0.008 | 0.007 | 1 |
-| `dpfa_input_spread_pct` | 2.68 | 2.54 | 2.66 | 1 |
-| `dpfa_ec_to_co_spread_ps` | 87.6 | 135.0 | 84.9 | |
-| `dpfa_es_to_s_spread_ps` | 12.5 | 20.2 | 11.2 | |
+| `dpfa_input_spread_pct` | 2.67 | 2.54 | 2.63 | 1 |
+| `dpfa_ec_to_co_spread_ps` | 87.7 | 135.0 | 85.0 | |
+| `dpfa_es_to_s_spread_ps` | 12.5 | 20.2 | 11.3 | |
 | `dpfa_energy_fj` | 273.4 | 283.4 | 284.0 | |
-| `fa1_energy_fj` | 25.9 | 26.3 | 27.4 | |
+| `fa1_energy_fj` | 33.5 | 34.3 | 35.2 | |
+| `fa1_schematic_ned_pct` | 101.1 | 101.2 | 101.2 | |
+| `fa1_schematic_nsd_pct` | 79.5 | 79.0 | 77.9 | |
+| `fa1_schematic_energy_fj` | 25.9 | 26.3 | 27.4 | |
 
 NED, NSD and both ratios to fa_1 hold at every corner, and the input spread
-misses. NED and NSD are worst with CI late (2.41 % at tt, 2.62 % at ss), and
-the early order gives 2.18 %, 2.40 % and 2.16 %. The input energy spreads by
-4.3 fJ within the early order at tt and by 6.7 fJ with CI late, and by 7.3 fJ
-over all four orders. Within one order the EC to CO delay spreads by 14 to
-31 ps and the ES to S delay by 8 to 19 ps. The printed delay spreads are
-larger because a late pair is timed from its own edge. At ff the 1 us cycle
-gives NED 0.53 to 0.57 %, NSD 0.14 % and an input spread of 3.9 to 6.4 fJ on
-1212 fJ per cycle, of which about 928 fJ is leakage, so the 4 ns cycle sets
-every figure there.
+misses. The extracted fa_1 draws 7.6 to 8.0 fJ more per cycle than its
+schematic, and its NSD is about 2 points lower, so the ratios hardly move.
+Taking fa_1 from its extraction also shifted the cell's own figures in the
+third digit (NED 2.41 to 2.43 % at tt), because the added instance changes
+the time steps of the shared transient. NED and NSD are worst with CI late
+(2.43 % at tt, 2.60 % at ss), and the early order gives 2.21 %, 2.39 % and
+2.15 %. The input energy spreads by 4.3 fJ within the early order at tt and
+by 6.7 fJ with CI late, and by 7.3 fJ over all four orders. Within one order
+the EC to CO delay spreads by 14 to 30 ps and the ES to S delay by 8 to
+19 ps. The printed delay spreads are larger because a late pair is timed
+from its own edge. At ff the 1 us cycle gives NED 0.53 to 0.58 %, NSD 0.14 %
+and an input spread of 3.9 to 6.4 fJ on 1212 fJ per cycle, of which about
+928 fJ is leakage, so the 4 ns cycle sets every figure there. The extracted
+fa_1 draws 38.0 fJ per 1 us cycle at ff.
 
 | figure, schematic | tt 25 C | ss 125 C | ff 125 C |
 |---|---|---|---|
@@ -187,8 +204,7 @@ every figure there.
 | `dpfa_input_spread_pct` | 0.33 | 0.30 | 0.34 |
 | `dpfa_energy_fj` | 171.1 | 177.9 | 182.5 |
 
-On the extraction ngspice took 125, 115 and 235 s at tt, ss and ff in the
-whole sign-off run on this machine, beside other jobs, and `signoff sim` of
-the bench alone took 3 min 27 s wall and 7 CPU-minutes. The schematic is the
+On the extraction ngspice took 101, 108 and 211 s at tt, ss and ff in
+`signoff sim` of the bench alone, beside other jobs on this machine. The schematic is the
 same network, so every figure above the schematic's comes from the layout
 (`doc/sc16_dpfa_1.md`).

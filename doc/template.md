@@ -21,6 +21,13 @@ Magic writes the 81/4 layer only for cells that hold standard-cell devices.
 `tech/klayout/stdcell_marker.py` therefore replaces whatever 81/4 a cell's GDS
 has with one box over its 235/4 outline, so the tap gets the marker too.
 
+Magic 8.3.629 prints "Mask-hint property number of values is not divisible by
+four.  Truncated." once for every box of a hint when it loads a cell, even
+though nothing is cut off. It does the same on the kit's `tapvpwrvgnd_1` and
+on a file it has just saved itself. `tests/magic_load.test` checks that every
+hint of our layouts is held whole after loading, and keeps the check for a
+quiet load as a known miss (`brief:miss:magic_hint_warning`).
+
 ## sc16_tap_1
 
 The tap is one site wide. A column of four nsubdiff contacts (y = 3.20 to
