@@ -7,10 +7,28 @@ configure {*}$argv
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root tech magic draw.tcl]
 
+# batch Magic on a script of LINES, run in FOLDER; returns what it printed
+proc magic_batch {folder lines} {
+    global env
+    set script [file join [temporaryDirectory] magic_batch_[pid].tcl]
+    set channel [open $script w]
+    puts $channel [join [concat $lines [list "quit -noprompt"]] \n]
+    close $channel
+    set rc [file join $env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
+    set here [pwd]
+    cd $folder
+    set failed [catch {exec magic -dnull -noconsole -rcfile $rc $script < /dev/null 2>@1} output]
+    cd $here
+    file delete $script
+    if {$failed} {
+        error "magic_load: Magic failed in $folder: $output"
+    }
+    return $output
+}
+
 # Load CELL from FOLDER in a batch Magic; returns a dict of the warnings
 # Magic printed about mask hints and the hints it holds afterwards
 proc load_cell {folder cell} {
-    global env
     set path [file join $folder $cell.mag]
     if {![file readable $path]} {
         error "magic_load: no layout $path"
@@ -22,25 +40,9 @@ proc load_cell {folder cell} {
         error "magic_load: $path is not a Magic layout"
     }
 
-    set script [file join [temporaryDirectory] magic_load_[pid].tcl]
-    set channel [open $script w]
-    puts $channel "load $cell"
-    puts $channel "foreach item \[property\] {"
-    puts $channel "    if {\[string match MASKHINTS_* \[lindex \$item 0\]\]} {puts \"hint \$item\"}"
-    puts $channel "}"
-    puts $channel "puts loaded"
-    puts $channel "quit -noprompt"
-    close $channel
-
-    set rc [file join $env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
-    set here [pwd]
-    cd $folder
-    set failed [catch {exec magic -dnull -noconsole -rcfile $rc $script < /dev/null 2>@1} output]
-    cd $here
-    file delete $script
-    if {$failed} {
-        error "magic_load: Magic failed on $path: $output"
-    }
+    set output [magic_batch $folder [list "load $cell" {foreach item [property] {
+        if {[string match MASKHINTS_* [lindex $item 0]]} {puts "hint $item"}
+    }} "puts loaded"]]
     if {![regexp "\nCell $cell read from " "\n$output"] || ![regexp {\nloaded\n?$} $output]
             || [regexp -line {^(Creating new cell|File .* contained format error|Cell .* has technology .*)$} $output]} {
         error "magic_load: Magic did not read $path:\n$output"
@@ -164,22 +166,15 @@ test load-kit-name {a layout of another kit is not read} -setup {
 # the shared save step of the draw scripts, in a batch Magic; the box is
 # 101 internal units wide, so that Magic keeps the internal grid in the file
 proc save_small {hints} {
-    global root env
+    global root
     set folder [file join [temporaryDirectory] magic_save]
     file delete -force $folder
     file mkdir $folder
-    set script [file join $folder save.tcl]
-    set channel [open $script w]
-    puts $channel "source [list [file join $root tech magic draw.tcl]]"
-    puts $channel "snap internal\ntech unlock *\ncellname rename (UNNAMED) small"
-    puts $channel "draw::paint_box metal1 0 0 0.505 0.5"
-    puts $channel "if {\[catch {draw::save_generated small [list $folder] mag/draw/small.tcl [list $hints]} message\]} {"
-    puts $channel "    puts \"save failed: \$message\""
-    puts $channel "}"
-    puts $channel "quit -noprompt"
-    close $channel
-    set rc [file join $env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
-    set output [exec magic -dnull -noconsole -rcfile $rc $script < /dev/null 2>@1]
+    set output [magic_batch $folder [list \
+        "source [list [file join $root tech magic draw.tcl]]" \
+        "snap internal" "tech unlock *" "cellname rename (UNNAMED) small" \
+        "draw::paint_box metal1 0 0 0.505 0.5" \
+        "if {\[catch {draw::save_generated small [list $folder] mag/draw/small.tcl [list $hints]} message\]} {puts \"save failed: \$message\"}"]]
     if {[regexp -line {^save failed: (.*)$} $output -> message]} {
         file delete -force $folder
         error $message

@@ -183,10 +183,10 @@ CI of commit 15ee776 printed the same figures. The schematic rows of
 
 NED, NSD and both ratios to fa_1 hold at every corner, and the input spread
 misses. The extracted fa_1 draws 7.6 to 8.0 fJ more per cycle than its
-schematic, and its NSD is about 2 points lower, so the ratios hardly move.
-Taking fa_1 from its extraction also shifted the cell's own figures in the
-third digit (NED 2.41 to 2.43 % at tt), because the added instance changes
-the time steps of the shared transient. NED and NSD are worst with CI late
+schematic, and its NSD is 1.3 to 2.7 points lower, so the ratios hardly
+move. The cell's own figures moved in the third digit (NED 2.41 to 2.43 % at
+tt), with the cell and its stimulus unchanged and the added fa_1 instance the
+only change to the deck. NED and NSD are worst with CI late
 (2.43 % at tt, 2.60 % at ss), and the early order gives 2.21 %, 2.39 % and
 2.15 %. The input energy spreads by 4.3 fJ within the early order at tt and
 by 6.7 fJ with CI late, and by 7.3 fJ over all four orders. Within one order
@@ -205,6 +205,6 @@ fa_1 draws 38.0 fJ per 1 us cycle at ff.
 | `dpfa_energy_fj` | 171.1 | 177.9 | 182.5 |
 
 On the extraction ngspice took 101, 108 and 211 s at tt, ss and ff in
-`signoff sim` of the bench alone, beside other jobs on this machine. The schematic is the
-same network, so every figure above the schematic's comes from the layout
-(`doc/sc16_dpfa_1.md`).
+`signoff sim` of the bench alone, beside other jobs on this machine. The
+schematic is the same network, so every figure above the schematic's comes
+from the layout (`doc/sc16_dpfa_1.md`).
