@@ -3,6 +3,8 @@
 CELLS      := sc16_dpfa_1 sc16_tap_1
 DRAWN      := sc16_dpfa_1
 KIT_CELLS  := sky130_fd_sc_hd__fa_1
+CORNERS    := tt_025C_1v80 ss_125C_1v80 ff_125C_1v80
+MODEL_CORNER := tt_025C_1v80
 PDK        ?= sky130A
 BUILD      := build
 PYTHON_EXE ?= python3
@@ -17,14 +19,18 @@ GDS := $(CELLS:%=$(BUILD)/gds/%.gds)
 LEF := $(CELLS:%=$(BUILD)/lef/%.lef)
 MAG := $(DRAWN:%=$(BUILD)/mag/%.mag)
 REFERENCE := $(KIT_CELLS:%=$(BUILD)/extracted/%.spice)
+EXTRACTED := $(CELLS:%=$(BUILD)/extracted/%.spice)
+LIB := $(CORNERS:%=$(BUILD)/lib/sc16__%.lib)
+VERILOG := $(CELLS:%=$(BUILD)/verilog/%.v)
+CHAR := char/char.tcl char/cell.tcl char/spice.tcl char/liberty.tcl $(CELLS:%=char/cells/%.tcl)
 
 export PDK_ROOT
 
 .DELETE_ON_ERROR:
 
-.PHONY: all gds lef mag extract reference captable views test unit signoff draw clean
+.PHONY: all gds lef mag extract reference captable lib verilog datasheet views test unit signoff draw clean
 
-all: gds lef mag captable reference
+all: gds lef mag captable reference lib verilog
 
 gds: $(GDS)
 
@@ -45,8 +51,10 @@ $(BUILD)/gds/%.gds $(BUILD)/lef/%.lef $(BUILD)/drc/%.rpt: mag/%.mag tech/magic/b
 	  || { tail -20 ../$(BUILD)/drc/$*.magic.log; echo "magic failed on $*"; exit 1; }
 	$(PYTHON_EXE) tech/klayout/stdcell_marker.py $(BUILD)/gds/$*.gds
 
-extract: gds lef
-	signoff extract $(CONFIG) $(CELLS)
+extract: $(EXTRACTED)
+
+$(BUILD)/extracted/sc16_%.spice: $(BUILD)/gds/sc16_%.gds $(BUILD)/lef/sc16_%.lef
+	signoff extract $(CONFIG) sc16_$*
 
 # kit cells that our benches run beside ours, extracted by the same command
 reference: $(REFERENCE)
@@ -58,16 +66,38 @@ $(BUILD)/extracted/sky130_fd_sc_hd__%.spice:
 captable: extract
 	tclsh bench/captable.tcl $(BUILD)/extracted/sc16_dpfa_1.spice bench/partners/sc16_dpfa_1.tcl $(BUILD)/captable/sc16_dpfa_1.md
 
-# copy rebuilt abstracts and the capacitance table over the committed ones
-views: lef captable
+# Liberty of every cell at each corner, from the extracted netlists
+lib: $(LIB)
+
+$(BUILD)/lib/sc16__%.lib: $(EXTRACTED) $(CHAR) $(LEF)
+	tclsh char/char.tcl $* $@ $(CELLS)
+
+# Verilog models, their delays from the typical Liberty
+verilog: $(VERILOG)
+
+$(VERILOG) &: $(BUILD)/lib/sc16__$(MODEL_CORNER).lib char/verilog.tcl char/liberty_read.tcl char/cell.tcl $(CELLS:%=char/cells/%.tcl)
+	tclsh char/verilog.tcl $< char/cells $(BUILD)/verilog
+
+# datasheet from the committed Liberty, a run of fa_1 and the energy figures
+# of a sign-off run (ENERGY names its folder, RUN says which run it was)
+ENERGY ?= $(BUILD)/signoff/sc16/spec/energy
+RUN ?= the sign-off run of commit $(shell git rev-parse --short HEAD)
+datasheet: reference
+	tclsh char/datasheet.tcl doc/sc16_dpfa_1_datasheet.md $(ENERGY) "$(RUN)"
+
+# copy rebuilt abstracts, models and the capacitance table over the committed ones
+views: lef captable lib verilog
 	cp $(LEF) lef/
 	cp $(BUILD)/captable/sc16_dpfa_1.md doc/sc16_dpfa_1_captable.md
+	mkdir -p lib verilog
+	cp $(LIB) lib/
+	cp $(VERILOG) verilog/
 
 # copy redrawn layouts over the committed ones
 draw: mag
 	cp $(MAG) mag/
 
-unit: reference
+unit: reference extract
 	tclsh tests/all.tcl
 
 signoff: all

@@ -1,0 +1,427 @@
+# Tests of the characteriser: char/cell.tcl, char/spice.tcl, char/char.tcl, char/liberty.tcl
+
+package require tcltest 2
+namespace import ::tcltest::*
+configure {*}$argv
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root char char.tcl]
+source [file join $root char liberty_read.tcl]
+
+set dpfa [cell::load [file join $root char cells sc16_dpfa_1.tcl]]
+set scratch [makeDirectory char_scratch]
+
+proc spill {name text} {
+    set path [file join $::scratch $name]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+# expressions and states
+test evaluate-carry {carry rail of 1 + 0 + 1} -body {
+    cell::evaluate [dict get $dpfa outputs CO_T function] {A_T 1 A_F 0 B_T 0 B_F 1 CI_T 1 CI_F 0}
+} -result 1
+test evaluate-spacer {no carry while CI is at spacer} -body {
+    cell::evaluate [dict get $dpfa outputs CO_T function] {A_T 1 A_F 0 B_T 1 B_F 0 CI_T 0 CI_F 0}
+} -result 0
+test evaluate-garbled {unknown token fails} -body {
+    cell::evaluate {A_T && ? B_T} {A_T 1 B_T 1}
+} -returnCodes error -result {expression "A_T && ? B_T" has an unknown token "?"}
+test evaluate-unknown-pin {pin with no level fails} -body {
+    cell::evaluate {A_T & B_T} {A_T 1}
+} -returnCodes error -result {expression "A_T & B_T" reads B_T, which has no level}
+test evaluate-unbalanced {missing parenthesis fails} -body {
+    cell::evaluate {(A_T & B_T} {A_T 1 B_T 1}
+} -returnCodes error -match glob -result {expression "(A_T & B_T" cannot be read:*}
+
+# hand count: A_F raises CO_T only with B and CI both 1, at either ES level
+test side-states-data {side states of A_F to CO_T} -body {
+    cell::data_side_states $dpfa CO_T A_F
+} -result {{A_T 0 A_F 0 B_T 1 B_F 0 CI_T 1 CI_F 0 ES 0} {A_T 0 A_F 0 B_T 1 B_F 0 CI_T 1 CI_F 0 ES 1}}
+test side-states-clock {evaluate arc of S_T: four words at two ES levels} -body {
+    llength [cell::clock_side_states $dpfa S_T]
+} -result 8
+test data-arcs {every output reads every data rail} -body {
+    lmap output [cell::output_pins $dpfa] {llength [cell::data_arcs $dpfa $output]}
+} -result {6 6 6 6}
+
+test corner-typical {kit corner name} -body {
+    cell::corner tt_025C_1v80
+} -result {name tt_025C_1v80 process tt temp 25 vdd 1.8}
+test corner-cold {negative temperature} -body {
+    dict get [cell::corner ss_n40C_1v60] temp
+} -result -40
+test corner-nokit {corner of another naming fails} -body {
+    cell::corner nokit_025C_1v80
+} -returnCodes error -result {corner name "nokit_025C_1v80" is not of the form tt_025C_1v80}
+test corner-garbled {corner name without voltage fails} -body {
+    cell::corner tt_025C
+} -returnCodes error -result {corner name "tt_025C" is not of the form tt_025C_1v80}
+
+test description-missing {missing description fails} -body {
+    cell::load [file join $scratch none.tcl]
+} -returnCodes error -match glob -result {cell description * is missing}
+test description-incomplete {description without outputs fails} -body {
+    cell::load [spill cut.tcl {dict create name cut kind precharge pairs {} clocks {} supplies {}}]
+} -returnCodes error -match glob -result {cell description * has no outputs}
+
+# slowest side state, in both orders
+test slowest-last {slowest at the end} -body {
+    char::slowest {0.30 0.41 0.52}
+} -result 2
+test slowest-first {slowest at the start} -body {
+    char::slowest {0.52 0.41 0.30}
+} -result 0
+test slowest-tie {first of equal delays} -body {
+    char::slowest {0.40 0.40}
+} -result 0
+test slowest-empty {no delay fails} -body {
+    char::slowest {}
+} -returnCodes error -result {no delay to choose from}
+
+# setup search
+test bracket-orders {bracket found whatever the order of the tries} -body {
+    list [char::bracket {{0.10 0.50} {0.20 0.70} {0.15 0.62}} 0.60] \
+        [char::bracket {{0.15 0.62} {0.20 0.70} {0.10 0.50}} 0.60]
+} -result {{0.10 0.15} {0.10 0.15}}
+test next-offset-slope {first step with unit slope} -body {
+    format %.3f [char::next_offset {{0.10 0.50}} 0.60]
+} -result 0.200
+test next-offset-halving {a secant step out of the bracket halves it} -body {
+    format %.3f [char::next_offset {{0.10 0.50} {0.11 0.70}} 0.60]
+} -result 0.105
+
+# ramps and waves: 20 to 80 % over 0.1 ns is a full ramp of 1/6 ns
+test ramp-hand {full ramp of a 100 ps slew} -body {
+    format %.4f [spice::ramp 0.1]
+} -result 0.1667
+test pwl-hand {ramp points of one rising edge} -body {
+    spice::pwl 1.8 0 {{0.3 0.06 1}}
+} -result {0 0.0 0.3n 0.0 0.4n 1.8 1u 1.8}
+test pwl-overlap {overlapping edges fail} -body {
+    spice::pwl 1.8 0 {{0.3 0.6 1} {0.5 0.1 0}}
+} -returnCodes error -result {edges overlap at 0.5 ns}
+test cross-hand {linear crossing between samples} -body {
+    format %.3f [spice::cross {0 1 2 3} {0 0 1.8 1.8} 0.9 rise]
+} -result 1.500
+test cross-after {falling crossing after a given time} -body {
+    format %.3f [spice::cross {0 1 2 3 4} {1.8 0 1.8 0 0} 0.9 fall 1.2]
+} -result 2.500
+test cross-none {wave that never crosses fails} -body {
+    spice::cross {0 1 2} {0 0.5 0.6} 0.9 rise
+} -returnCodes error -result {no rise crossing of 0.9 after 0}
+test integral-hand {triangle of 2 by 1 has area 1, part of it 0.375} -body {
+    list [spice::integral {0 1 2} {0 1 0} 0 2] [spice::integral {0 1 2} {0 1 0} 0.5 1]
+} -result {1.0 0.375}
+
+test waves-missing {missing wave file fails} -body {
+    spice::read_waves [file join $scratch none.txt] {time v(a)}
+} -returnCodes error -match glob -result {wave file * is missing}
+test waves-garbled {word in a wave file fails} -body {
+    spice::read_waves [spill garbled.txt "0 0\n1e-9 nan\n2e-9 1\n"] {time v(a)}
+} -returnCodes error -match glob -result {*"nan" in v(a) is not a number}
+test waves-columns {short line fails} -body {
+    spice::read_waves [spill short.txt "0 0\n1e-9\n2e-9 1\n"] {time v(a)}
+} -returnCodes error -match glob -result {*line 2 has 1 values, not 2}
+test waves-cut {cut file fails} -body {
+    spice::read_waves [spill cut.txt "0 0\n"] {time v(a)}
+} -returnCodes error -match glob -result {*holds 1 points}
+
+# Measurement of a made-up rise run: input ramp from 1.0 to 1.1 ns, output
+# ramp from 1.2 to 1.5 ns, so the delay is 1.35 - 1.05 = 0.30 ns and the
+# transition 0.18 ns. VPWR gives a 1 mA peak for 0.1 ns in all, 0.18 pJ, of which the
+# 1 fF load's CV2 of 3.24 fJ is taken off.
+proc made_up_run {output_end} {
+    set times {0 1.0e-9 1.1e-9 1.2e-9 1.5e-9 1.6e-9 1.7e-9 3.0e-9}
+    set input {0 0 1.8 1.8 1.8 1.8 1.8 1.8}
+    set output [list 0 0 0 0 1.8 1.8 1.8 $output_end]
+    set supply {0 0 0 0 0 -1e-3 0 0}
+    set waves [dict create time $times v(EC) $input v(CO_T) $output i(vVPWR) $supply]
+    set context [dict create corner [cell::corner tt_025C_1v80] description $::dpfa]
+    set run [dict create measure [dict create kind rise input EC output CO_T edge 1.0 slew 0.06 load 0.001]]
+    char::measure $context $run $waves
+}
+test measure-hand {delay, transition and energy of a made-up run} -body {
+    set result [made_up_run 1.8]
+    lmap key {delay transition energy} {format %.4f [dict get $result $key]}
+} -result {0.3000 0.1800 0.1768}
+test measure-unsettled {output that sags at the end fails} -body {
+    made_up_run 1.5
+} -returnCodes error -result {CO_T ends at 1.500 V}
+
+test area-lef {area from the committed LEF} -body {
+    format %.4f [char::lef_area [file join $root lef sc16_dpfa_1.lef] sc16_dpfa_1]
+} -result 140.1344
+test area-missing-cell {LEF without the cell fails} -body {
+    char::lef_area [file join $root lef sc16_tap_1.lef] sc16_dpfa_1
+} -returnCodes error -match glob -result {LEF * gives no size of sc16_dpfa_1}
+
+test liberty-nan {a value that is no number is not written} -body {
+    liberty::number nan
+} -returnCodes error -result {"nan" is not a number}
+test liberty-partial {a failed write leaves no file} -body {
+    set path [file join $scratch partial.lib]
+    set result [dict create name sc16_dpfa_1 area 140.1344 description $dpfa]
+    list [catch {liberty::write $path [cell::corner tt_025C_1v80] [list $result]}] [file exists $path] [file exists $path.partial]
+} -result {1 0 0}
+
+# Runs on the extracted cell at tt. Both write their own decks and measure
+# with ngspice's meas, apart from the characteriser's runs.
+set netlist [file join $root build extracted sc16_dpfa_1.spice]
+set typical [file join $root lib sc16__tt_025C_1v80.lib]
+
+proc sim_deck {name lines} {
+    global root netlist
+    set ports [spice::subckt_ports $netlist sc16_dpfa_1]
+    set text "* $name\n.lib \"[file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]\" tt\n.temp 25\n"
+    append text ".include \"$netlist\"\nxdut [join $ports] sc16_dpfa_1\n"
+    append text "vVPWR VPWR 0 1.8\nvVPB VPB 0 1.8\nvVGND VGND 0 0\nvVNB VNB 0 0\n"
+    foreach pin {A_T A_F B_T B_F CI_T CI_F EC ES} {
+        append text "v$pin $pin 0 pwl(0 0 1u 0)\n"
+    }
+    foreach pin {CO_T CO_F S_T S_F} {
+        append text "c$pin $pin 0 10f\n"
+    }
+    append text ".control\n[join $lines \n]\nquit\n.endc\n.end\n"
+    set folder [file join $::scratch $name]
+    file mkdir $folder
+    set path [file join $folder $name.sp]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    set ::env(OMP_NUM_THREADS) 1
+    set log [exec ngspice -b $path 2>@1]
+    set values [dict create]
+    foreach line [split $log \n] {
+        if {[regexp {^RESULT (\S+) (\S+)$} [string trim $line] -> key value]} {
+            dict set values $key $value
+        }
+    }
+    return $values
+}
+
+# pwl text of a level with one rising edge, 50 % at the given ns
+proc edge_at {half slew} {
+    set ramp [spice::ramp $slew]
+    set begin [expr {$half - 0.5 * $ramp}]
+    return "0 0 [format %.6gn $begin] 0 [format %.6gn [expr {$begin + $ramp}]] 1.8 1u 1.8"
+}
+
+# Setup of A_T to EC at 0.1 ns on both pins: with the data at the Liberty
+# setup before the edge, the evaluate delay of the worst carry state grows
+# by the characteriser's 10 %; a setup twice too long or of the wrong sign
+# shows as about 0 % or far above it.
+test setup-pushout {setup of A_T to EC against a second simulation} -body {
+    set library [liberty_read::read $typical]
+    set pin [lindex [liberty_read::pins [liberty_read::cell $library sc16_dpfa_1] A_T] 0]
+    foreach group [liberty_read::children $pin timing] {
+        if {[liberty_read::attribute $group related_pin] eq "EC"} {
+            set table [liberty_read::table $library [lindex [liberty_read::children $group rise_constraint] 0] setup]
+        }
+    }
+    set setup [liberty_read::lookup $table {constrained_pin_transition 0.1 related_pin_transition 0.1} setup]
+    set clock_half 2.0
+    set lines {}
+    set states {}
+    foreach output {CO_T CO_F} {
+        foreach state [cell::data_side_states $dpfa $output A_T] {
+            lappend states [list $output $state]
+        }
+    }
+    set index 0
+    foreach entry $states {
+        lassign $entry output state
+        foreach {case data_half} [list early 0.5 setup [expr {$clock_half - $setup}]] {
+            foreach pin {A_F B_T B_F CI_T CI_F ES} {
+                set level [expr {[dict get $state $pin] ? 1.8 : 0}]
+                lappend lines "alter @v$pin\[pwl\] = \[ 0 $level 1u $level \]"
+            }
+            lappend lines "alter @vA_T\[pwl\] = \[ [edge_at $data_half 0.1] \]" \
+                "alter @vEC\[pwl\] = \[ [edge_at $clock_half 0.1] \]" \
+                "tran 2p 4.5n 0 5p" \
+                "meas tran delay TRIG v(EC) VAL=0.9 RISE=1 TARG v($output) VAL=0.9 RISE=1" \
+                "echo RESULT $case$index \$&delay" "destroy all"
+        }
+        incr index
+    }
+    set delays [sim_deck setup $lines]
+    set worst 0.0
+    for {set index 0} {$index < [llength $states]} {incr index} {
+        set pushout [expr {[dict get $delays setup$index] / [dict get $delays early$index] - 1.0}]
+        set worst [expr {max($worst, $pushout)}]
+    }
+    expr {$worst > 0.08 && $worst < 0.12 ? "within" : "worst push-out [format %.3f $worst] at setup [format %.4f $setup] ns"}
+} -result within
+
+# The block's precharge order on the extracted cell, beside the Verilog
+# model: CI returns to the spacer while EC and ES are high, EC falls, A and
+# B return to the spacer while ES is still high, then ES falls. The carry
+# and the sum must hold until their own evaluate pin falls.
+set order {
+    {A_T {0.2 1} B_F {0.2 1} CI_T {0.2 1} EC {1.0 1} ES {2.0 1}}
+    {CI_T {3.0 0} EC {4.0 0} A_T {4.5 0} B_F {4.5 0} ES {7.0 0}}
+}
+set samples {3.5 3.8 6.0 6.8 8.5}
+
+test precharge-order-spice {extracted cell in the precharge order} -body {
+    set lines {}
+    set edges [dict create]
+    foreach step $order {
+        dict for {pin edge} $step {
+            dict lappend edges $pin $edge
+        }
+    }
+    foreach pin {A_T A_F B_T B_F CI_T CI_F EC ES} {
+        set points "0 0"
+        set level 0
+        if {[dict exists $edges $pin]} {
+            foreach edge [dict get $edges $pin] {
+                lassign $edge time to
+                set points "$points [format %.4gn $time] [expr {$level * 1.8}] [format %.4gn [expr {$time + 0.1}]] [expr {$to * 1.8}]"
+                set level $to
+            }
+        }
+        lappend lines "alter @v$pin\[pwl\] = \[ $points 1u [expr {$level * 1.8}] \]"
+    }
+    lappend lines "tran 5p 9n 0 20p"
+    set index 0
+    foreach time $::samples {
+        foreach pin {CO_T CO_F S_T S_F} {
+            lappend lines "meas tran level FIND v($pin) AT=${time}n" "echo RESULT $pin$index \$&level"
+        }
+        incr index
+    }
+    set levels [sim_deck order $lines]
+    set result {}
+    for {set index 0} {$index < [llength $::samples]} {incr index} {
+        set word ""
+        foreach pin {CO_T CO_F S_T S_F} {
+            set volts [dict get $levels $pin$index]
+            append word [expr {$volts > 1.62 ? 1 : ($volts < 0.18 ? 0 : "x")}]
+        }
+        lappend result $word
+    }
+    set ::spice_words $result
+} -result {1001 1001 0001 0001 0000}
+
+test precharge-order-verilog {Verilog model in the same order} -body {
+    set bench [file join $scratch order.v]
+    set channel [open $bench w]
+    puts $channel "`timescale 1ns/1ps\nmodule order;"
+    puts $channel "  reg A_T = 0, A_F = 0, B_T = 0, B_F = 0, CI_T = 0, CI_F = 0, EC = 0, ES = 0;"
+    puts $channel "  wire CO_T, CO_F, S_T, S_F;"
+    puts $channel "  sc16_dpfa_1 dut (.A_T(A_T), .A_F(A_F), .B_T(B_T), .B_F(B_F), .CI_T(CI_T), .CI_F(CI_F), .EC(EC), .ES(ES), .CO_T(CO_T), .CO_F(CO_F), .S_T(S_T), .S_F(S_F));"
+    set events {}
+    foreach step $order {
+        dict for {pin edge} $step {
+            lassign $edge time to
+            lappend events [list [expr {$time + 0.05}] "$pin = $to;"]
+        }
+    }
+    foreach time $::samples {
+        lappend events [list $time {$display("WORD %b%b%b%b", CO_T, CO_F, S_T, S_F);}]
+    }
+    puts $channel "  initial begin"
+    set now 0.0
+    foreach event [lsort -real -index 0 $events] {
+        lassign $event time action
+        puts $channel "    #[format %.3f [expr {$time - $now}]] $action"
+        set now $time
+    }
+    puts $channel "  end\nendmodule"
+    close $channel
+    set image [file join $scratch order.vvp]
+    exec iverilog -g2012 -gspecify -o $image $bench [file join $root verilog sc16_dpfa_1.v] 2>@1
+    set words {}
+    foreach line [split [exec vvp -n $image 2>@1] \n] {
+        if {[regexp {^WORD (\S+)$} $line -> word]} {
+            lappend words $word
+        }
+    }
+    return $words
+} -result {1001 1001 0001 0001 0000}
+
+# Static arcs of the kit's fa_1 from its extraction, against the kit's own
+# Liberty at the same point. The two differ by the extraction and by the
+# kit's own characterisation, by well under a factor of 2.
+test kit-delays {fa_1 delays of the datasheet beside the kit's Liberty} -body {
+    source [file join $root char datasheet.tcl]
+    set measured [datasheet::kit_delays $root tt_025C_1v80]
+    set library [liberty_read::read [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd lib sky130_fd_sc_hd__tt_025C_1v80.lib]]
+    set cell [liberty_read::cell $library sky130_fd_sc_hd__fa_1]
+    set result {}
+    foreach output {COUT SUM} {
+        set pin [lindex [liberty_read::pins $cell $output] 0]
+        foreach {edge table} {rise_delay cell_rise fall_delay cell_fall} {
+            set worst 0.0
+            foreach group [liberty_read::children $pin timing] {
+                set values [liberty_read::table $library [lindex [liberty_read::children $group $table] 0] kit]
+                set worst [expr {max($worst, [liberty_read::lookup $values {input_net_transition 0.1 total_output_net_capacitance 0.01} kit])}]
+            }
+            set ratio [expr {[dict get $measured $output $edge] / $worst}]
+            lappend result [expr {$ratio > 0.85 && $ratio < 1.2 ? "near" : "$output $edge [format %.2f $ratio]"}]
+        }
+    }
+    return $result
+} -result {near near near near}
+
+# toggle of a made-up inverting arc: input 50 % at 1.05 and 3.05 ns, output
+# 50 % at 1.25 (falling) and 3.35 ns (rising)
+test measure-toggle {rise and fall delays of a static arc} -body {
+    set times {0 1.0e-9 1.1e-9 1.2e-9 1.3e-9 3.0e-9 3.1e-9 3.3e-9 3.4e-9 5e-9}
+    set input {0 0 1.8 1.8 1.8 1.8 0 0 0 0}
+    set output {1.8 1.8 1.8 1.8 0 0 0 0 1.8 1.8}
+    set waves [dict create time $times v(A) $input v(Y) $output i(vVPWR) [lrepeat 10 0]]
+    set context [dict create corner [cell::corner tt_025C_1v80] description $dpfa]
+    set run [dict create measure [dict create kind toggle input A output Y rise 1.0 fall 3.0]]
+    set result [char::measure $context $run $waves]
+    list [format %.3f [dict get $result fall_delay]] [format %.3f [dict get $result rise_delay]]
+} -result {0.200 0.300}
+
+# Made-up charge run: the pin draws a 2 mA triangle 0.1 ns wide on each
+# edge, 0.1 pC or 55.6 fF at 1.8 V, and VPWR gives 1 uA of leakage
+# throughout plus a 1 mA triangle on the rise only, 0.09 pJ.
+test measure-charge {pin charge and energy less leakage} -body {
+    set times {0 1.0e-9 1.05e-9 1.1e-9 1.45e-9 1.5e-9 1.55e-9 3.0e-9 3.05e-9 3.1e-9 6.0e-9}
+    set pin {0 0 -2e-3 0 0 0 0 0 2e-3 0 0}
+    set supply {-1e-6 -1e-6 -1e-6 -1e-6 -1e-6 -1.001e-3 -1e-6 -1e-6 -1e-6 -1e-6 -1e-6}
+    set waves [dict create time $times i(vA_T) $pin i(vVPWR) $supply]
+    set context [dict create corner [cell::corner tt_025C_1v80] description $dpfa]
+    set run [dict create measure [dict create kind charge input A_T rise 1.0 fall 3.0 slew 0.1]]
+    set result [char::measure $context $run $waves]
+    lmap key {rise_capacitance fall_capacitance rise_energy fall_energy} hand {0.05556 0.05556 0.09 0.0} {
+        expr {abs([dict get $result $key] - $hand) < 1e-4}
+    }
+} -result {1 1 1 1}
+
+# worst picks of the datasheet, in both orders
+test datasheet-worst-edges {slowest run of each output and edge} -body {
+    source [file join $root char datasheet.tcl]
+    set results {{rise_delay 0.2 fall_delay 0.5} {rise_delay 0.4 fall_delay 0.3}}
+    list [datasheet::worst_edges {Y Y} $results] [datasheet::worst_edges {Y Y} [lreverse $results]]
+} -result {{Y {rise_delay 0.4 fall_delay 0.5}} {Y {rise_delay 0.4 fall_delay 0.5}}}
+test datasheet-worst-arc {slowest evaluate arc of the two carry rails, either order} -body {
+    source [file join $root char datasheet.tcl]
+    set channel [open [file join $root tests cases verilog_dpfa.lib] r]
+    set text [read $channel]
+    close $channel
+    # CO_F's evaluate table 0.1 ns above CO_T's: 0.26 and 0.36 ns by hand
+    set at [string first {pin (CO_F)} $text]
+    set head [string range $text 0 [expr {$at - 1}]]
+    regsub {"0.2000, 0.2900", \\\n\s*"0.2900, 0.3800"} [string range $text $at end] {"0.3000, 0.3900", "0.3900, 0.4800"} tail
+    set text $head$tail
+    set library [liberty_read::read [spill slower.lib $text]]
+    list [format %.1f [datasheet::liberty_delay $library {CO_T CO_F} EC rising_edge cell_rise]] \
+        [format %.1f [datasheet::liberty_delay $library {CO_F CO_T} EC rising_edge cell_rise]] \
+        [format %.1f [datasheet::liberty_delay $library {CO_T} EC rising_edge cell_rise]]
+} -result {360.0 360.0 260.0}
+test datasheet-energy-missing {energy log without a figure fails} -body {
+    source [file join $root char datasheet.tcl]
+    file mkdir [file join $scratch energy tt_025C_1v80]
+    spill [file join energy tt_025C_1v80 command.log] "dpfa_energy_fj = 273.4\nfa1_energy_fj = 33.5\n"
+    datasheet::energy [file join $scratch energy] tt_025C_1v80
+} -returnCodes error -match glob -result {*command.log has no dpfa_ned_pct}
+
+cleanupTests

@@ -10,7 +10,8 @@ re-sized for sky130A at 1.8 V.
 
 The library is built on its own 5.44 um row template (`doc/template.md`). The
 first cells are the well tap `sc16_tap_1` and the dual-rail full adder
-`sc16_dpfa_1` (`doc/sc16_dpfa_1.md`).
+`sc16_dpfa_1` (`doc/sc16_dpfa_1.md`, datasheet `doc/sc16_dpfa_1_datasheet.md`).
+Their Liberty and Verilog models are described in `doc/characterisation.md`.
 
 ## Layout of the repository
 
@@ -19,6 +20,9 @@ first cells are the well tap `sc16_tap_1` and the dual-rail full adder
 | `cdl/` | hand-written schematics, one per cell |
 | `mag/` | Magic layouts; `mag/draw/` holds the Magic scripts that write the generated ones |
 | `lef/` | committed LEF abstracts, rebuilt and compared on every run |
+| `lib/` | Liberty at tt 25 C, ss 125 C and ff 125 C, written by the characteriser, rebuilt and compared on every run |
+| `verilog/` | Verilog models with specify, written from the typical Liberty |
+| `char/` | the characteriser, the Liberty and Verilog writers, the datasheet writer, and one description per cell in `char/cells/` |
 | `tech/` | site LEF, Magic and KLayout build scripts, placement helpers |
 | `bench/` | the energy, hold and evaluation benches of the sign-off run, Tcl packages of the SPICE benches (energy statistics, partner capacitance table) and the partner lists in `bench/partners/` |
 | `signoff/` | sign-off configuration, the locked limits and the open items |
@@ -31,15 +35,18 @@ first cells are the well tap `sc16_tap_1` and the dual-rail full adder
     make test     # the tcltest suites, then the sign-off run
     make captable # capacitance of every net of sc16_dpfa_1 beside its partner (doc/captable.md)
     make reference # sky130_fd_sc_hd__fa_1 extracted by signoff extract, for the energy bench
+    make lib      # Liberty of every cell at the three corners, build/lib/
+    make verilog  # Verilog models from the typical Liberty, build/verilog/
+    make datasheet # doc/sc16_dpfa_1_datasheet.md after a sign-off run (ENERGY, RUN)
 
 The generated layouts are redrawn from `mag/draw/` into `build/mag/` on every
 build, and the sign-off compares them with the committed `.mag` files. The
 draw is deterministic (Magic's timestamp is pinned), and the first line after
 the header of a generated `.mag` names its script. After a change to a draw
 script, `make draw` copies the redrawn layouts over the committed ones and
-`make views` does the same for the rebuilt LEF and for the capacitance table
-of sc16_dpfa_1 (`doc/sc16_dpfa_1_captable.md`), which the sign-off also
-compares with the rebuilt one. `make extract` writes the
+`make views` does the same for the rebuilt LEF, Liberty and Verilog and for
+the capacitance table of sc16_dpfa_1 (`doc/sc16_dpfa_1_captable.md`), which
+the sign-off also compares with the rebuilt ones. `make extract` writes the
 extracted netlists (`build/extracted/CELL.spice`) through `signoff extract`.
 CI runs `.ci/run`, which checks the tools, installs what is missing and calls
 `make test`.
@@ -50,7 +57,8 @@ CI runs `.ci/run`, which checks the tools, installs what is missing and calls
 |---|---|
 | Magic 8.3 with the sky130A tech file | layout, GDS, LEF, Magic DRC reports |
 | KLayout 0.30 Python module (`$PYTHON_EXE`) | standard-cell marker on the GDS |
-| Netgen, ngspice 45 | through the sign-off command; ngspice also for our benches |
+| Netgen, ngspice 45 | through the sign-off command; ngspice also for our benches and the characteriser |
+| Icarus Verilog 13 | tests of the Verilog models |
 | tclsh 8.6 with tcllib and tcltest | scripts and tests |
 | `signoff` | the project's sign-off |
 | GNU make | the build |

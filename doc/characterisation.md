@@ -1,0 +1,99 @@
+# Characterisation
+
+Every cell is characterised from the netlist that `signoff extract` writes
+(`build/extracted/CELL.spice`), with the kit's combined models, by
+`char/char.tcl`. The cell itself is known to the characteriser only through
+its description in `char/cells/CELL.tcl`: its rail pairs, its evaluate pins,
+and the function of each output rail in terms of the data rails. The same
+description drives the Verilog writer and the tests, so a new cell adds a
+description and its tests and nothing else.
+
+## Liberty form of a dual-rail precharge cell
+
+EC and ES are clock pins. Each output rail has the function of its network
+gated by its own evaluate pin (`CO_T : "EC & (...)"`), and three kinds of arc.
+
+| arc | related pin | Liberty | tables |
+|---|---|---|---|
+| evaluate | the rail's evaluate pin, rising | `timing_type : rising_edge` | cell_rise, rise_transition |
+| precharge reset | the rail's evaluate pin, falling | `timing_type : falling_edge` | cell_fall, fall_transition |
+| data | each data rail whose rise can raise the output | `positive_unate`, `combinational` | cell_rise, rise_transition |
+
+A data arc has no fall tables, because a precharge output never falls with
+its data. The data arcs are needed in the block, where row k+1's carry is
+armed by the same line that evaluates row k's sums (design review R4), so the
+carry often fires on its last data pair and not on EC. Every data rail has a
+`setup_rising` to each evaluate pin whose outputs read it. The setup is the
+data-to-edge time at which the evaluate delay is pushed out by 10 %. It is
+negative over most of the table, because a data rail arriving shortly after
+the edge only adds its own short path.
+
+Tables are 5 x 5, input transition by load, with transitions of 20, 50, 100,
+250 and 600 ps (20 to 80 %) and loads of 2, 5, 10, 20 and 40 fF on every
+output. Setup tables are 5 x 5 over the data and the evaluate transition at
+10 fF. Internal power is the supply energy of each arc, less the load's CV2
+where the output rises and less leakage. The input pins carry the energy of
+a toggle in precharge. Leakage is the mean over the DC operating points of
+every data word in precharge and every valid word evaluated.
+
+The sign-off configuration states, for `sc16_dpfa_1`:
+
+    legal = "!(A_T & A_F) & !(B_T & B_F) & !(CI_T & CI_F)"
+    precharge = "!EC & !ES"
+
+`legal` only forbids a pair at 1 and 1, so EC low with ES high is a legal
+state, as R4 requires. The precharge expression says that inputs move freely
+only while both evaluate pins are low and only rise while either is high. In
+the block a pair also returns to the spacer while the evaluate pin that reads
+it is still high (CI while EC is high, A and B while ES is high), and the
+output holds. No precharge expression states that, because `!EC` alone lets
+the logic check move a pair from one valid value to the other during ES,
+which never happens in the block and leaves both sum rails half high. We
+check that order ourselves: `tests/char.test` runs the extracted cell through
+the block's precharge ripple in ngspice and the Verilog model through the same
+steps in Icarus, and both must hold the carry and the sum until their own
+evaluate pin falls.
+
+## How a corner is run
+
+Each corner runs `ngspice` in pipe mode, one per core, each in its own folder
+under `build/char/CORNER/CELL/`, so the models load once per worker. The runs
+of a step are dealt out to the workers in turn, and the waves come back as
+`wrdata` files.
+
+1. Side states. Every arc is run at 100 ps and 10 fF in every side state that
+   makes it switch, with the other evaluate pin as one more side input. The
+   slowest sets the state for the whole table. Capacitance and leakage runs
+   share this step.
+2. Tables. Each arc is run at all 25 points in its chosen state.
+3. Setup. For each data rail and evaluate pin, the data-arc state of each
+   output is searched at the middle point, and the output with the longest
+   setup sets the table. Each point starts from the evaluate delay with the
+   data 1.5 ns early and the data-arc delay, then takes secant steps until
+   the delay is within 0.5 ps of the target or the target is bracketed within
+   0.5 ps, eight steps at most. A point that is not found stops the run.
+
+Every run starts from the operating point of its initial levels. Evaluate
+pins that are high in a state rise first, so inner nodes start precharged. A
+run whose output does not settle within 10 % of its rail, a missing or cut
+wave file, or a crossing that never comes stops the characterisation.
+
+## Verilog model
+
+`char/verilog.tcl` writes `verilog/CELL.v` from the typical Liberty. Each
+output rail is a register that is cleared while its evaluate pin is low and
+set once its function is true while the evaluate pin is high, so it holds
+when the data return to the spacer. The specify block takes every delay and
+setup from the Liberty at 100 ps and 10 fF. The data paths are written as
+`posedge` paths. A simulator takes the shortest of the paths whose inputs
+change in the same step, and a plain data path would otherwise lend its delay
+to the precharge reset when the rails fall with EC. Icarus needs `-gspecify`
+to use the specify block.
+
+## What the sign-off does not simulate
+
+The arcs check notes the setups as not simulated, since its input sequences
+never show them (`signoff run`, arcs, tt, ss and ff). `tests/char.test`
+compares the setup of A_T to EC at tt against a simulation of its own: with
+A_T at the Liberty setup before EC, the worst carry state must be pushed out
+by 8 to 12 %.
