@@ -111,6 +111,7 @@ proc liberty::cell {channel result} {
         }
         puts $channel "            related_power_pin : \"VPWR\";"
         puts $channel "            related_ground_pin : \"VGND\";"
+        puts $channel "            max_transition : [number [lindex $char::slews end]];"
         puts $channel "            capacitance : [number [dict get $figures capacitance]];"
         puts $channel "            rise_capacitance : [number [dict get $figures rise_capacitance]];"
         puts $channel "            fall_capacitance : [number [dict get $figures fall_capacitance]];"
@@ -135,6 +136,7 @@ proc liberty::cell {channel result} {
         puts $channel "            related_power_pin : \"VPWR\";"
         puts $channel "            related_ground_pin : \"VGND\";"
         puts $channel "            max_capacitance : [number [lindex $char::loads end]];"
+        puts $channel "            max_transition : [number [lindex $char::slews end]];"
         set energies [dict create]
         foreach arc [dict get $result arcs] {
             if {[dict get $arc output] ne $output} continue

@@ -68,8 +68,11 @@ First review
      - Liberty gets data arcs as well as evaluate and precharge-reset arcs,
        ``legal`` allows EC low with ES high, and the Verilog model evaluates
        while its evaluate pin is high.
-     - Logic, liberty and arcs checks, characterisation issue (rows
-       ``sc16:logic:*``, ``sc16:liberty:*``, ``sc16:arcs:*`` open).
+     - Logic, liberty and arcs checks pass for ``sc16_dpfa_1`` at tt, ss
+       125 C and ff 125 C. The block's precharge order, where a pair returns
+       to the spacer while its evaluate pin is still high, is run on the
+       extracted cell and on the Verilog model by ``tests/char.test``
+       (``doc/characterisation.md``).
    * - R5
      - A routed block without a filler leaves gaps of one or two sites, and
        the neighbouring n-wells end 0.46 or 0.92 um apart.

@@ -424,4 +424,46 @@ test datasheet-energy-missing {energy log without a figure fails} -body {
     datasheet::energy [file join $scratch energy] tt_025C_1v80
 } -returnCodes error -match glob -result {*command.log has no dpfa_ned_pct}
 
+# Limits of the tables in OpenSTA: a load or an input transition just past
+# the last index is reported, one just inside is met. The report names the
+# worst pin of each check.
+proc sta_limits {load slew} {
+    global root scratch
+    set netlist [spill limits.v "module top (a_t, a_f, b_t, b_f, ci_t, ci_f, ec, es, co_t, co_f, s_t, s_f);
+  input a_t, a_f, b_t, b_f, ci_t, ci_f, ec, es;
+  output co_t, co_f, s_t, s_f;
+  sc16_dpfa_1 cell (.A_T(a_t), .A_F(a_f), .B_T(b_t), .B_F(b_f), .CI_T(ci_t), .CI_F(ci_f), .EC(ec), .ES(es), .CO_T(co_t), .CO_F(co_f), .S_T(s_t), .S_F(s_f));
+endmodule
+"]
+    set script [spill limits.tcl "read_liberty [file join $root lib sc16__tt_025C_1v80.lib]
+read_verilog $netlist
+link_design top
+set_load 0.039 \[get_ports {co_f s_t s_f}\]
+set_load $load \[get_ports co_t\]
+set_input_transition 0.59 \[get_ports {a_f b_t b_f ci_t ci_f ec es}\]
+set_input_transition $slew \[get_ports a_t\]
+report_check_types -max_capacitance -max_slew -verbose
+"]
+    set report [exec sta -no_init -no_splash -exit $script 2>@1]
+    set result {}
+    foreach line [split $report \n] {
+        if {[regexp {^Pin cell/(\S+)} $line -> pin]} {
+            continue
+        }
+        if {[regexp {^Slack\s+\S+\s+\((\w+)\)} $line -> status]} {
+            lappend result $pin $status
+        }
+    }
+    if {[llength $result] != 4} {
+        error "OpenSTA report not read: $report"
+    }
+    return $result
+}
+test limits-past {load and transition just past the tables} -body {
+    sta_limits 0.0401 0.601
+} -result {A_T VIOLATED CO_T VIOLATED}
+test limits-inside {load and transition just inside the tables} -body {
+    lmap {pin status} [sta_limits 0.0399 0.599] {set status}
+} -result {MET MET}
+
 cleanupTests

@@ -30,7 +30,9 @@ the edge only adds its own short path.
 
 Tables are 5 x 5, input transition by load, with transitions of 20, 50, 100,
 250 and 600 ps (20 to 80 %) and loads of 2, 5, 10, 20 and 40 fF on every
-output. Setup tables are 5 x 5 over the data and the evaluate transition at
+output. Every pin carries the last index as its limit (`max_transition`
+0.6 ns, `max_capacitance` 40 fF), so OpenSTA reports a point past the tables
+instead of extrapolating. Setup tables are 5 x 5 over the data and the evaluate transition at
 10 fF. Internal power is the supply energy of each arc, less the load's CV2
 where the output rises and less leakage. The input pins carry the energy of
 a toggle in precharge. Leakage is the mean over the DC operating points of

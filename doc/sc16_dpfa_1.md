@@ -19,7 +19,12 @@ gated by the rail, holds the node that stays high.
 
 An input pair is valid when exactly one rail is high and is the spacer when
 both are low. A pair never has both rails high. Neither network conducts
-before every input pair it reads has left the spacer.
+before every input pair it reads has left the spacer. Once a rail has risen,
+it stays high until its own evaluate pin falls, even when the inputs return
+to the spacer first, as they do in the block while the precharge ripples down
+the chain. The Liberty and Verilog models follow this
+(`doc/characterisation.md`), and the datasheet is
+`doc/sc16_dpfa_1_datasheet.md`.
 
 ## Pins
 
