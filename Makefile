@@ -69,7 +69,7 @@ captable: extract
 # Liberty of every cell at each corner, from the extracted netlists
 lib: $(LIB)
 
-$(BUILD)/lib/sc16__%.lib: $(EXTRACTED) $(CHAR) $(LEF)
+$(BUILD)/lib/sc16__%.lib: $(EXTRACTED) $(CHAR) $(CELLS:%=lef/%.lef)
 	tclsh char/char.tcl $* $@ $(CELLS)
 
 # Verilog models, their delays from the typical Liberty

@@ -209,15 +209,16 @@ proc edge_at {half slew} {
     return "0 0 [format %.6gn $begin] 0 [format %.6gn [expr {$begin + $ramp}]] 1.8 1u 1.8"
 }
 
-# Setup of A_T to EC at 0.1 ns on both pins: with the data at the Liberty
-# setup before the edge, the evaluate delay of the worst carry state grows
-# by the characteriser's 10 %; a setup twice too long or of the wrong sign
-# shows as about 0 % or far above it.
-test setup-pushout {setup of A_T to EC against a second simulation} -body {
+# Setup of A_T at 0.1 ns on both pins: with the data at the Liberty setup
+# before the edge, the evaluate delay of the worst state grows by the
+# characteriser's 10 %; a setup twice too long or of the wrong sign shows as
+# about 0 % or far above it.
+proc worst_pushout {clock outputs} {
+    global dpfa typical
     set library [liberty_read::read $typical]
     set pin [lindex [liberty_read::pins [liberty_read::cell $library sc16_dpfa_1] A_T] 0]
     foreach group [liberty_read::children $pin timing] {
-        if {[liberty_read::attribute $group related_pin] eq "EC"} {
+        if {[liberty_read::attribute $group related_pin] eq $clock} {
             set table [liberty_read::table $library [lindex [liberty_read::children $group rise_constraint] 0] setup]
         }
     }
@@ -225,7 +226,7 @@ test setup-pushout {setup of A_T to EC against a second simulation} -body {
     set clock_half 2.0
     set lines {}
     set states {}
-    foreach output {CO_T CO_F} {
+    foreach output $outputs {
         foreach state [cell::data_side_states $dpfa $output A_T] {
             lappend states [list $output $state]
         }
@@ -234,25 +235,32 @@ test setup-pushout {setup of A_T to EC against a second simulation} -body {
     foreach entry $states {
         lassign $entry output state
         foreach {case data_half} [list early 0.5 setup [expr {$clock_half - $setup}]] {
-            foreach pin {A_F B_T B_F CI_T CI_F ES} {
-                set level [expr {[dict get $state $pin] ? 1.8 : 0}]
-                lappend lines "alter @v$pin\[pwl\] = \[ 0 $level 1u $level \]"
+            foreach other [cell::input_pins $dpfa] {
+                if {$other in [list A_T $clock]} continue
+                set level [expr {[dict get $state $other] ? 1.8 : 0}]
+                lappend lines "alter @v$other\[pwl\] = \[ 0 $level 1u $level \]"
             }
             lappend lines "alter @vA_T\[pwl\] = \[ [edge_at $data_half 0.1] \]" \
-                "alter @vEC\[pwl\] = \[ [edge_at $clock_half 0.1] \]" \
+                "alter @v$clock\[pwl\] = \[ [edge_at $clock_half 0.1] \]" \
                 "tran 2p 4.5n 0 5p" \
-                "meas tran delay TRIG v(EC) VAL=0.9 RISE=1 TARG v($output) VAL=0.9 RISE=1" \
+                "meas tran delay TRIG v($clock) VAL=0.9 RISE=1 TARG v($output) VAL=0.9 RISE=1" \
                 "echo RESULT $case$index \$&delay" "destroy all"
         }
         incr index
     }
-    set delays [sim_deck setup $lines]
+    set delays [sim_deck setup_$clock $lines]
     set worst 0.0
     for {set index 0} {$index < [llength $states]} {incr index} {
         set pushout [expr {[dict get $delays setup$index] / [dict get $delays early$index] - 1.0}]
         set worst [expr {max($worst, $pushout)}]
     }
     expr {$worst > 0.08 && $worst < 0.12 ? "within" : "worst push-out [format %.3f $worst] at setup [format %.4f $setup] ns"}
+}
+test setup-pushout-carry {setup of A_T to EC against a second simulation} -body {
+    worst_pushout EC {CO_T CO_F}
+} -result within
+test setup-pushout-sum {setup of A_T to ES against a second simulation} -body {
+    worst_pushout ES {S_T S_F}
 } -result within
 
 # The block's precharge order on the extracted cell, beside the Verilog

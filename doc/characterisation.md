@@ -99,3 +99,21 @@ never show them (`signoff run`, arcs, tt, ss and ff). `tests/char.test`
 compares the setup of A_T to EC at tt against a simulation of its own: with
 A_T at the Liberty setup before EC, the worst carry state must be pushed out
 by 8 to 12 %.
+
+## Results
+
+The run below is `.ci/run` on a fresh clone of commit 7e29b12 with an empty
+HOME, under `taskset -c 0,1`, so the characteriser ran two workers.
+
+| corner | characterisation of sc16_dpfa_1 | logic | liberty | arcs |
+|---|---|---|---|---|
+| tt 25 C | 147 s | pass | pass | pass |
+| ss 125 C | 149 s | pass | pass | pass |
+| ff 125 C | 198 s | pass | pass | pass |
+
+Logic passes 25 of 25 items, liberty 37 of 37 and arcs 255 of 255 over the
+three corners, for both cells. `sc16_tap_1` has no output, so logic and arcs
+have nothing to simulate for it, and its Liberty is checked for pins and area.
+The fault with S_T and S_F crossed in both the schematic and the layout passes
+LVS and is caught by logic (37 of 249 steps differ at tt). The whole CI run
+took 23 min 16 s, of which `make test` took 1395 s.
