@@ -387,7 +387,6 @@ proc char::precharge_cell {context} {
         set count [llength [dict get $arc states]]
         set delays [lmap result [lrange $results $index [expr {$index + $count - 1}]] {dict get $result delay}]
         dict set arc state [lindex [dict get $arc states] [slowest $delays]]
-        dict set arc search_delays $delays
         lappend chosen $arc
         incr index $count
     }
@@ -452,7 +451,7 @@ proc char::precharge_cell {context} {
             capacitance [expr {0.5 * ($rise + $fall)}] rise_energy $rise_energy fall_energy $fall_energy]
     }
     dict create name [dict get $description name] arcs $timed setups $setups pins $pin_results \
-        leakage [mean $leakage] leakage_states $leakage
+        leakage [mean $leakage]
 }
 
 # Setup of each data rail to each evaluate pin whose outputs read it: the
