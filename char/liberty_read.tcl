@@ -296,13 +296,13 @@ proc liberty_read::table {library group where} {
     set indexes {}
     if {$template_name ni {"" scalar}} {
         set template ""
-        foreach candidate [children $library lu_table_template] {
+        foreach candidate [concat [children $library lu_table_template] [children $library power_lut_template]] {
             if {[lindex [dict get $candidate args] 0] eq $template_name} {
                 set template $candidate
             }
         }
         if {$template eq ""} {
-            error "$where: no lu_table_template $template_name"
+            error "$where: no lu_table_template or power_lut_template $template_name"
         }
         foreach number {1 2 3} {
             set variable [attribute $template variable_$number]

@@ -474,4 +474,49 @@ test limits-inside {load and transition just inside the tables} -body {
     lmap {pin status} [sta_limits 0.0399 0.599] {set status}
 } -result {MET MET}
 
+# Energy of the data arc of A_T to CO_T, which the sign-off does not compare:
+# the Liberty's rise_power at 100 ps and 10 fF against a second simulation
+# in the state with the slowest delay, as the characteriser picks it. The
+# supply charge is measured from the data edge, less the leakage after it
+# and the load's CV2. The states differ by up to 3 times in energy, so a
+# wrong state shows too.
+test data-arc-energy {rise_power of A_T to CO_T against a second simulation} -body {
+    set library [liberty_read::read $typical]
+    set pin [lindex [liberty_read::pins [liberty_read::cell $library sc16_dpfa_1] CO_T] 0]
+    foreach group [liberty_read::children $pin internal_power] {
+        if {[liberty_read::attribute $group related_pin] eq "A_T"} {
+            set table [liberty_read::table $library [lindex [liberty_read::children $group rise_power] 0] energy]
+        }
+    }
+    set liberty [liberty_read::lookup $table {input_transition_time 0.1 total_output_net_capacitance 0.01} energy]
+    set lines {}
+    set index 0
+    foreach state [cell::data_side_states $dpfa CO_T A_T] {
+        foreach other [cell::input_pins $dpfa] {
+            if {$other in {A_T EC}} continue
+            set level [expr {[dict get $state $other] ? 1.8 : 0}]
+            lappend lines "alter @v$other\[pwl\] = \[ 0 $level 1u $level \]"
+        }
+        lappend lines "alter @vEC\[pwl\] = \[ [edge_at 0.5 0.1] \]" \
+            "alter @vA_T\[pwl\] = \[ [edge_at 2.0 0.1] \]" \
+            "tran 2p 5n 0 10p" \
+            "meas tran delay TRIG v(A_T) VAL=0.9 RISE=1 TARG v(CO_T) VAL=0.9 RISE=1" \
+            "meas tran charge INTEG i(vVPWR) FROM=1.9n TO=4.9n" \
+            "meas tran leak AVG i(vVPWR) FROM=4.7n TO=4.9n" \
+            "echo RESULT delay$index \$&delay" "echo RESULT charge$index \$&charge" \
+            "echo RESULT leak$index \$&leak" "destroy all"
+        incr index
+    }
+    set values [sim_deck data_energy $lines]
+    set slowest 0
+    for {set state 1} {$state < $index} {incr state} {
+        if {[dict get $values delay$state] > [dict get $values delay$slowest]} {
+            set slowest $state
+        }
+    }
+    set charge [expr {-[dict get $values charge$slowest] + [dict get $values leak$slowest] * 3e-9}]
+    set energy [expr {($charge * 1.8 - 10e-15 * 1.8 * 1.8) * 1e12}]
+    expr {abs($liberty / $energy - 1.0) < 0.15 ? "within" : "Liberty [format %.4f $liberty] pJ, simulated [format %.4f $energy] pJ"}
+} -result within
+
 cleanupTests

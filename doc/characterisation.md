@@ -96,9 +96,12 @@ to use the specify block.
 
 The arcs check notes the setups as not simulated, since its input sequences
 never show them (`signoff run`, arcs, tt, ss and ff). `tests/char.test`
-compares the setup of A_T to EC at tt against a simulation of its own: with
-A_T at the Liberty setup before EC, the worst carry state must be pushed out
-by 8 to 12 %.
+compares the setup of A_T to EC and to ES at tt against a simulation of its
+own: with A_T at the Liberty setup before the edge, the worst state must be
+pushed out by 8 to 12 %. The energy check compares each pin's evaluate and
+precharge energy but not the energy of the data arcs, so the same file
+compares the energy of A_T to CO_T at 100 ps and 10 fF with a second
+simulation in the slowest state, within 15 %.
 
 ## Results
 
