@@ -650,6 +650,30 @@ proc char::lef_size {path cell} {
     error "LEF $path gives no size of $cell"
 }
 
+# Starts the workers of a cell, one folder each, calls the command with the
+# run context, and stops them whatever the command did.
+proc char::with_workers {corner description netlist folder workers command} {
+    set name [dict get $description name]
+    set ports [spice::subckt_ports $netlist $name]
+    set pool {}
+    for {set worker 0} {$worker < $workers} {incr worker} {
+        set worker_folder [file join $folder w$worker]
+        file mkdir $worker_folder
+        set circuit [file join $worker_folder circuit.sp]
+        spice::write_circuit $circuit $corner $netlist $name $ports \
+            [cell::input_pins $description] [cell::output_pins $description] \
+            [dict get $description supplies]
+        lappend pool [spice::start $worker_folder $circuit]
+    }
+    set context [dict create corner $corner description $description workers $pool]
+    set failed [catch {{*}$command $context} result options]
+    spice::stop $pool
+    if {$failed} {
+        return -options $options $result
+    }
+    return $result
+}
+
 proc char::main {argv} {
     if {[llength $argv] < 3} {
         error "usage: char.tcl CORNER OUTPUT.lib CELL ..."
@@ -668,23 +692,7 @@ proc char::main {argv} {
             set folder [file join $root build char $corner_name $name]
             file delete -force $folder
             file mkdir $folder
-            set ports [spice::subckt_ports $netlist $name]
-            set pool {}
-            for {set worker 0} {$worker < $workers} {incr worker} {
-                set worker_folder [file join $folder w$worker]
-                file mkdir $worker_folder
-                set circuit [file join $worker_folder circuit.sp]
-                spice::write_circuit $circuit $corner $netlist $name $ports \
-                    [cell::input_pins $description] [cell::output_pins $description] \
-                    [dict get $description supplies]
-                lappend pool [spice::start $worker_folder $circuit]
-            }
-            set context [dict create corner $corner description $description workers $pool]
-            set failed [catch {precharge_cell $context} measured options]
-            spice::stop $pool
-            if {$failed} {
-                return -options $options $measured
-            }
+            set measured [with_workers $corner $description $netlist $folder $workers char::precharge_cell]
             set result [dict merge $result $measured]
         }
         dict set result description $description

@@ -48,11 +48,6 @@ proc datasheet::kit_delays {root corner_name} {
     set folder [file join $root build datasheet $corner_name]
     file delete -force $folder
     file mkdir $folder
-    set circuit [file join $folder circuit.sp]
-    spice::write_circuit $circuit $corner $netlist $kit [spice::subckt_ports $netlist $kit] \
-        [cell::input_pins $description] [cell::output_pins $description] [dict get $description supplies]
-    set pool [list [spice::start $folder $circuit]]
-    set context [dict create corner $corner description $description workers $pool]
     set runs {}
     set keys {}
     foreach output [cell::output_pins $description] {
@@ -63,11 +58,7 @@ proc datasheet::kit_delays {root corner_name} {
             }
         }
     }
-    set failed [catch {char::simulate $context $runs} results options]
-    spice::stop $pool
-    if {$failed} {
-        return -options $options $results
-    }
+    set results [char::with_workers $corner $description $netlist $folder 1 [list apply {{runs context} {char::simulate $context $runs}} $runs]]
     worst_edges $keys $results
 }
 

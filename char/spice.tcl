@@ -116,11 +116,13 @@ proc spice::run_round {workers commands} {
     variable round
     incr round
     set pending 0
+    set busy {}
     foreach worker $workers lines $commands {
         if {![llength $lines]} continue
+        lappend busy $worker
         set pipe [dict get $worker pipe]
         set mark "@@round$round"
-        dict set marks $pipe [dict create mark $mark seen 0 log [dict get $worker log]]
+        dict set marks $pipe [dict create mark $mark log [dict get $worker log]]
         fileevent $pipe readable [list spice::listen $pipe]
         puts $pipe [join $lines \n]
         puts $pipe "echo $mark"
@@ -130,7 +132,7 @@ proc spice::run_round {workers commands} {
     while {$pending > 0} {
         vwait spice::pending
     }
-    foreach worker $workers {
+    foreach worker $busy {
         set state [dict get $marks [dict get $worker pipe]]
         if {[dict exists $state failed]} {
             error "ngspice in [dict get $worker folder] [dict get $state failed]"

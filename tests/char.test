@@ -519,4 +519,21 @@ test data-arc-energy {rise_power of A_T to CO_T against a second simulation} -bo
     expr {abs($liberty / $energy - 1.0) < 0.15 ? "within" : "Liberty [format %.4f $liberty] pJ, simulated [format %.4f $energy] pJ"}
 } -result within
 
+# A round that gives work to only some of the workers, on a plain circuit
+test round-idle-worker {round with an idle worker ends and checks only the busy one} -body {
+    set workers {}
+    foreach name {busy idle} {
+        set folder [file join $scratch round_$name]
+        file mkdir $folder
+        set circuit [file join $folder circuit.sp]
+        set channel [open $circuit w]
+        puts $channel "* plain divider\nv1 a 0 1\nr1 a b 1k\nr2 b 0 1k\n.end"
+        close $channel
+        lappend workers [spice::start $folder $circuit]
+    }
+    set failed [catch {spice::run_round $workers [list {op {wrdata divider.txt v(b)}} {}]} message]
+    spice::stop $workers
+    list $failed $message [format %.3f [lindex [dict get [spice::read_waves [file join $scratch round_busy divider.txt] {time v(b)} 1] v(b)] 0]]
+} -result {0 {} 0.500}
+
 cleanupTests
