@@ -1,8 +1,8 @@
 # sc16 build
 
-CELLS      := sc16_dpfa_1 sc16_tap_1
-DRAWN      := sc16_dpfa_1
-KIT_CELLS  := sky130_fd_sc_hd__fa_1
+CELLS      := sc16_dpfa_1 sc16_tap_1 sc16_dpdly_1
+DRAWN      := sc16_dpfa_1 sc16_dpdly_1
+KIT_CELLS  := sky130_fd_sc_hd__fa_1 sky130_fd_sc_hd__buf_2 sky130_fd_sc_hd__inv_2
 CORNERS    := tt_025C_1v80 ss_125C_1v80 ff_125C_1v80
 MODEL_CORNER := tt_025C_1v80
 PDK        ?= sky130A
@@ -28,7 +28,7 @@ export PDK_ROOT
 
 .DELETE_ON_ERROR:
 
-.PHONY: all gds lef mag extract reference captable lib verilog datasheet views test unit signoff draw clean
+.PHONY: all gds lef mag extract reference captable lib verilog datasheet views test unit chain signoff draw clean
 
 all: gds lef mag captable reference lib verilog
 
@@ -39,7 +39,7 @@ lef: $(LEF)
 mag: $(MAG)
 
 # generated layouts are redrawn under build/ and compared with the committed ones
-$(BUILD)/mag/%.mag: mag/draw/%.tcl tech/magic/draw_cell.tcl tech/magic/draw.tcl tech/magic/place.tcl
+$(BUILD)/mag/%.mag: mag/draw/%.tcl tech/magic/draw_cell.tcl tech/magic/draw.tcl tech/magic/place.tcl tech/magic/dpfa.tcl
 	@mkdir -p $(BUILD)/mag
 	cd mag && CELL=$* OUT=../$(BUILD)/mag $(MAGIC) ../tech/magic/draw_cell.tcl </dev/null >../$(BUILD)/mag/$*.log 2>&1 \
 	  || { tail -20 ../$(BUILD)/mag/$*.log; echo "magic failed on draw/$*.tcl"; exit 1; }
@@ -100,10 +100,15 @@ draw: mag
 unit: reference extract
 	tclsh tests/all.tcl
 
+# evaluate-chain bench of sc16_dpdly_1, two ngspice runs at a time
+CHAIN_WORKERS ?= 2
+chain: extract
+	tclsh bench/chain.tcl $(BUILD)/chain $(CHAIN_WORKERS)
+
 signoff: all
 	signoff run $(CONFIG)
 
-test: unit signoff
+test: unit chain signoff
 
 clean:
 	rm -rf $(BUILD)

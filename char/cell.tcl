@@ -21,6 +21,16 @@ proc cell::load {path} {
             error "cell description $path has no $key"
         }
     }
+    if {[dict get $description kind] eq "static"} {
+        if {![dict exists $description inputs] || ![llength [dict get $description inputs]]} {
+            error "cell description $path has no inputs"
+        }
+        dict for {output spec} [dict get $description outputs] {
+            if {![dict exists $spec function]} {
+                error "cell description $path gives no function of $output"
+            }
+        }
+    }
     return $description
 }
 
@@ -45,9 +55,12 @@ proc cell::output_pins {description} {
     dict keys [dict get $description outputs]
 }
 
-# Liberty expression with the output's evaluate pin in front
+# Liberty expression, with a precharge output's evaluate pin in front
 proc cell::liberty_function {description output} {
     set spec [dict get $description outputs $output]
+    if {[dict get $description kind] eq "static"} {
+        return [dict get $spec function]
+    }
     return "[dict get $spec clock] & ([dict get $spec function])"
 }
 
@@ -182,22 +195,56 @@ proc cell::corner {name} {
     dict create name $name process $process temp $temp vdd [expr {$volts + [scan $hundredths %d] / 100.0}]
 }
 
+# every word of the pins, the first pin toggling fastest
+proc cell::words {pins} {
+    set words {}
+    for {set word 0} {$word < (1 << [llength $pins])} {incr word} {
+        set levels [dict create]
+        set bit 0
+        foreach pin $pins {
+            dict set levels $pin [expr {($word >> $bit) & 1}]
+            incr bit
+        }
+        lappend words $levels
+    }
+    return $words
+}
+
 # Side states of a static arc: levels of the other inputs in which the
 # output follows the pin.
 proc cell::static_side_states {description output pin} {
     set function [dict get $description outputs $output function]
     set others [lsearch -all -inline -exact -not [input_pins $description] $pin]
     set result {}
-    for {set word 0} {$word < (1 << [llength $others])} {incr word} {
-        set state [dict create]
-        set bit 0
-        foreach other $others {
-            dict set state $other [expr {($word >> $bit) & 1}]
-            incr bit
-        }
+    foreach state [words $others] {
         if {[evaluate $function [dict replace $state $pin 0]] != [evaluate $function [dict replace $state $pin 1]]} {
             lappend result $state
         }
     }
     return $result
+}
+
+# Sense of a static arc: how the output moves when the pin rises, over
+# every level of the other inputs.
+proc cell::timing_sense {description output pin} {
+    set function [dict get $description outputs $output function]
+    set rises 0
+    set falls 0
+    foreach state [static_side_states $description $output $pin] {
+        if {[evaluate $function [dict replace $state $pin 1]]} {
+            set rises 1
+        } else {
+            set falls 1
+        }
+    }
+    if {$rises && $falls} {
+        return non_unate
+    }
+    if {$rises} {
+        return positive_unate
+    }
+    if {$falls} {
+        return negative_unate
+    }
+    error "$output of [dict get $description name] does not depend on $pin"
 }

@@ -103,7 +103,7 @@ proc char::toggle_run {description output pin state slew load} {
     dict create levels $levels edges [dict create $pin [list [list $start $slew 1] [list $fall $slew 0]]] \
         load_pf $load stop_ns [expr {$fall + [spice::ramp $slew] + $settle}] \
         vectors [list "v($pin)" "v($output)" "i(vVPWR)"] \
-        measure [dict create kind toggle input $pin output $output rise $start fall $fall]
+        measure [dict create kind toggle input $pin output $output rise $start fall $fall slew $slew load $load]
 }
 
 # Input charge over a ramp of one pin up and down. Evaluate pins that are
@@ -230,19 +230,40 @@ proc char::measure {context run waves} {
         }
         toggle {
             set input [wave $waves [dict get $measure input]]
-            set output [wave $waves [dict get $measure output]]
+            set name [dict get $measure output]
+            set output [wave $waves $name]
             set half [expr {0.5 * $vdd}]
+            set rise [expr {[dict get $measure rise] * 1e-9}]
+            set fall [expr {[dict get $measure fall] * 1e-9}]
+            set end [lindex $times end]
             set result [dict create]
-            foreach {edge direction} {rise rise fall fall} {
-                set time [expr {[dict get $measure $edge] * 1e-9}]
+            foreach {direction time until} [list rise $rise $fall fall $fall $end] {
                 set input_half [spice::cross $times $input $half $direction [expr {$time - 1e-12}]]
                 set start_level [expr {[lindex $output [lsearch -bisect -real $times $time]] > $half}]
                 set output_direction [expr {$start_level ? "fall" : "rise"}]
+                set level [lindex $output [lsearch -bisect -real $times $until]]
+                if {abs($level - ($start_level ? 0.0 : $vdd)) > 0.1 * $vdd} {
+                    error "$name ends its $output_direction at [format %.3f $level] V"
+                }
                 set output_half [spice::cross $times $output $half $output_direction $time]
+                set first [expr {$start_level ? $spice::high : $spice::low}]
+                set last [expr {$start_level ? $spice::low : $spice::high}]
+                set t_first [spice::cross $times $output [expr {$first * $vdd}] $output_direction $time]
+                set t_last [spice::cross $times $output [expr {$last * $vdd}] $output_direction $time]
+
+                # leakage of the settled state, over the end of the window
+                set leakage [expr {[spice::integral $times $power_current [expr {$until - 0.2e-9}] $until] / 0.2e-9}]
+                set charge [expr {[spice::integral $times $power_current $time $until] - $leakage * ($until - $time)}]
+                set energy [expr {$charge * $vdd}]
+                if {$output_direction eq "rise"} {
+                    set energy [expr {$energy - [dict get $measure load] * 1e-12 * $vdd * $vdd}]
+                }
                 dict set result ${output_direction}_delay [expr {($output_half - $input_half) * 1e9}]
+                dict set result ${output_direction}_transition [expr {($t_last - $t_first) * 1e9}]
+                dict set result ${output_direction}_energy [expr {$energy * 1e12}]
             }
-            if {[dict size $result] != 2} {
-                error "[dict get $measure output] does not rise and fall once"
+            if {![dict exists $result rise_delay] || ![dict exists $result fall_delay]} {
+                error "$name does not rise and fall once"
             }
             return $result
         }
@@ -452,6 +473,150 @@ proc char::precharge_cell {context} {
     }
     dict create name [dict get $description name] arcs $timed setups $setups pins $pin_results \
         leakage [mean $leakage]
+}
+
+# Arcs of a static cell: each input that moves an output, with its side states
+proc char::static_arcs {description} {
+    set arcs {}
+    foreach output [cell::output_pins $description] {
+        foreach pin [cell::input_pins $description] {
+            set states [cell::static_side_states $description $output $pin]
+            if {![llength $states]} continue
+            lappend arcs [dict create output $output related $pin type combinational \
+                sense [cell::timing_sense $description $output $pin] states $states]
+        }
+    }
+    return $arcs
+}
+
+# Slowest state of each output edge, from toggle runs of the states in order.
+# A non-unate arc can take its rise and its fall from different states.
+proc char::static_choice {states results} {
+    if {[llength $states] != [llength $results]} {
+        error "[llength $results] results for [llength $states] side states"
+    }
+    set choice [dict create]
+    foreach edge {rise fall} {
+        set delays [lmap result $results {dict get $result ${edge}_delay}]
+        dict set choice $edge [lindex $states [slowest $delays]]
+    }
+    return $choice
+}
+
+# states of an input's charge: those in which it moves an output
+proc char::static_capacitance_states {description pin} {
+    set states {}
+    foreach output [cell::output_pins $description] {
+        foreach state [cell::static_side_states $description $output $pin] {
+            if {$state ni $states} {
+                lappend states $state
+            }
+        }
+    }
+    if {![llength $states]} {
+        return [list [dict create]]
+    }
+    return $states
+}
+
+proc char::static_cell {context} {
+    variable slews
+    variable loads
+    variable middle
+    set description [dict get $context description]
+    set slew [lindex $slews $middle]
+    set load [lindex $loads $middle]
+
+    # side states at the middle point, capacitance and leakage
+    set arcs [static_arcs $description]
+    set runs {}
+    foreach arc $arcs {
+        foreach state [dict get $arc states] {
+            lappend runs [toggle_run $description [dict get $arc output] [dict get $arc related] $state $slew $load]
+        }
+    }
+    set capacitance_pins {}
+    foreach pin [cell::input_pins $description] {
+        foreach state [static_capacitance_states $description $pin] {
+            lappend runs [capacitance_run $description $pin $state]
+            lappend capacitance_pins $pin
+        }
+    }
+    set leakage_states [cell::words [cell::input_pins $description]]
+    foreach state $leakage_states {
+        lappend runs [leakage_run $description $state]
+    }
+    set results [simulate $context $runs]
+
+    set index 0
+    set chosen {}
+    foreach arc $arcs {
+        set count [llength [dict get $arc states]]
+        dict set arc choice [static_choice [dict get $arc states] [lrange $results $index [expr {$index + $count - 1}]]]
+        lappend chosen $arc
+        incr index $count
+    }
+    set pins [dict create]
+    foreach pin $capacitance_pins {
+        dict lappend pins $pin [lindex $results $index]
+        incr index
+    }
+    set leakage {}
+    foreach state $leakage_states {
+        lappend leakage [list $state [dict get [lindex $results $index] leakage]]
+        incr index
+    }
+
+    # tables, one set of runs per arc and chosen state
+    set runs {}
+    set blocks [dict create]
+    foreach arc $chosen {
+        foreach edge {rise fall} {
+            set state [dict get $arc choice $edge]
+            set key [list [dict get $arc output] [dict get $arc related] $state]
+            if {[dict exists $blocks $key]} continue
+            dict set blocks $key [llength $runs]
+            foreach slew $slews {
+                foreach load $loads {
+                    lappend runs [toggle_run $description [dict get $arc output] [dict get $arc related] $state $slew $load]
+                }
+            }
+        }
+    }
+    set results [simulate $context $runs]
+    set timed {}
+    foreach arc $chosen {
+        foreach edge {rise fall} {
+            set state [dict get $arc choice $edge]
+            set first [dict get $blocks [list [dict get $arc output] [dict get $arc related] $state]]
+            set tables [dict create state $state]
+            foreach kind {delay transition energy} {
+                set table {}
+                set index $first
+                foreach slew $slews {
+                    set row {}
+                    foreach load $loads {
+                        lappend row [dict get [lindex $results $index] ${edge}_$kind]
+                        incr index
+                    }
+                    lappend table $row
+                }
+                dict set tables $kind $table
+            }
+            dict set arc $edge $tables
+        }
+        lappend timed $arc
+    }
+
+    set pin_results [dict create]
+    dict for {pin list} $pins {
+        set rise [mean [lmap result $list {dict get $result rise_capacitance}]]
+        set fall [mean [lmap result $list {dict get $result fall_capacitance}]]
+        dict set pin_results $pin [dict create rise_capacitance $rise fall_capacitance $fall \
+            capacitance [expr {0.5 * ($rise + $fall)}]]
+    }
+    dict create name [dict get $description name] arcs $timed setups {} pins $pin_results \
+        leakage [mean [lmap entry $leakage {lindex $entry 1}]] leakage_states $leakage
 }
 
 # Setup of each data rail to each evaluate pin whose outputs read it: the
@@ -674,6 +839,21 @@ proc char::with_workers {corner description netlist folder workers command} {
     return $result
 }
 
+# Measured figures of a cell in a fresh run folder; a tap has none.
+proc char::characterise {corner description netlist folder workers} {
+    set kind [dict get $description kind]
+    if {$kind eq "tap"} {
+        return [dict create]
+    }
+    set commands {precharge char::precharge_cell static char::static_cell}
+    if {![dict exists $commands $kind]} {
+        error "[dict get $description name] is of unknown kind $kind"
+    }
+    file delete -force $folder
+    file mkdir $folder
+    with_workers $corner $description $netlist $folder $workers [dict get $commands $kind]
+}
+
 proc char::main {argv} {
     if {[llength $argv] < 3} {
         error "usage: char.tcl CORNER OUTPUT.lib CELL ..."
@@ -687,14 +867,9 @@ proc char::main {argv} {
         set started [clock milliseconds]
         set description [cell::load [file join $root char cells $name.tcl]]
         set result [dict create name $name area [lef_area [file join $root lef $name.lef] $name]]
-        if {[dict get $description kind] eq "precharge"} {
-            set netlist [file join $root build extracted $name.spice]
-            set folder [file join $root build char $corner_name $name]
-            file delete -force $folder
-            file mkdir $folder
-            set measured [with_workers $corner $description $netlist $folder $workers char::precharge_cell]
-            set result [dict merge $result $measured]
-        }
+        set netlist [file join $root build extracted $name.spice]
+        set folder [file join $root build char $corner_name $name]
+        set result [dict merge $result [characterise $corner $description $netlist $folder $workers]]
         dict set result description $description
         lappend results $result
         puts "char: $name at $corner_name in [expr {([clock milliseconds] - $started) / 1000}] s"

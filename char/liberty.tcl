@@ -89,6 +89,11 @@ proc liberty::pg_pins {channel description} {
     }
 }
 
+# Liberty condition of a word of input levels
+proc liberty::when {levels} {
+    join [lmap {pin level} $levels {expr {$level ? $pin : "!$pin"}}] " & "
+}
+
 proc liberty::cell {channel result} {
     set description [dict get $result description]
     set name [dict get $result name]
@@ -101,6 +106,15 @@ proc liberty::cell {channel result} {
     pg_pins $channel $description
     if {[dict exists $result leakage]} {
         puts $channel "        cell_leakage_power : [number [dict get $result leakage]];"
+    }
+    if {[dict exists $result leakage_states]} {
+        foreach entry [dict get $result leakage_states] {
+            lassign $entry levels value
+            puts $channel "        leakage_power () \{"
+            puts $channel "            when : \"[when $levels]\";"
+            puts $channel "            value : [number $value];"
+            puts $channel "        \}"
+        }
     }
     foreach pin [cell::input_pins $description] {
         set figures [dict get $result pins $pin]
@@ -115,10 +129,14 @@ proc liberty::cell {channel result} {
         puts $channel "            capacitance : [number [dict get $figures capacitance]];"
         puts $channel "            rise_capacitance : [number [dict get $figures rise_capacitance]];"
         puts $channel "            fall_capacitance : [number [dict get $figures fall_capacitance]];"
-        puts $channel "            internal_power () \{"
-        puts $channel "                rise_power (\"scalar\") \{ values (\"[number [dict get $figures rise_energy]]\"); \}"
-        puts $channel "                fall_power (\"scalar\") \{ values (\"[number [dict get $figures fall_energy]]\"); \}"
-        puts $channel "            \}"
+
+        # the energy of a static input is that of the output it moves
+        if {[dict get $description kind] ne "static"} {
+            puts $channel "            internal_power () \{"
+            puts $channel "                rise_power (\"scalar\") \{ values (\"[number [dict get $figures rise_energy]]\"); \}"
+            puts $channel "                fall_power (\"scalar\") \{ values (\"[number [dict get $figures fall_energy]]\"); \}"
+            puts $channel "            \}"
+        }
         foreach setup [dict get $result setups] {
             if {[dict get $setup pin] ne $pin} continue
             puts $channel "            timing () \{"
@@ -140,6 +158,13 @@ proc liberty::cell {channel result} {
         set energies [dict create]
         foreach arc [dict get $result arcs] {
             if {[dict get $arc output] ne $output} continue
+            if {[dict exists $arc sense]} {
+                static_arc $channel $arc
+                foreach edge {rise fall} {
+                    dict set energies [dict get $arc related] ${edge}_power [dict get $arc $edge energy]
+                }
+                continue
+            }
             set type [dict get $arc type]
             set edge [expr {$type eq "falling_edge" ? "fall" : "rise"}]
             puts $channel "            timing () \{"
@@ -164,6 +189,19 @@ proc liberty::cell {channel result} {
         puts $channel "        \}"
     }
     puts $channel "    \}"
+}
+
+proc liberty::static_arc {channel arc} {
+    set indent "                "
+    puts $channel "            timing () \{"
+    puts $channel "                related_pin : \"[dict get $arc related]\";"
+    puts $channel "                timing_sense : [dict get $arc sense];"
+    puts $channel "                timing_type : combinational;"
+    table $channel $indent cell_rise delay_template [dict get $arc rise delay]
+    table $channel $indent cell_fall delay_template [dict get $arc fall delay]
+    table $channel $indent rise_transition delay_template [dict get $arc rise transition]
+    table $channel $indent fall_transition delay_template [dict get $arc fall transition]
+    puts $channel "            \}"
 }
 
 proc liberty::write {path corner results} {

@@ -20,6 +20,12 @@ proc verilog::describe {path} {
         }
         return $description
     }
+    if {$kind eq "static"} {
+        if {![dict size [dict get $description outputs]]} {
+            error "$path: a static cell has no outputs"
+        }
+        return $description
+    }
     if {$kind ne "precharge"} {
         error "$path: unknown kind $kind"
     }
@@ -46,18 +52,21 @@ namespace eval verilog {
     variable Rails {}
     variable Where ""
     variable Read {}
+    variable Noun ""
 }
 
-proc verilog::expression {text rails where} {
+proc verilog::expression {text rails where {noun "data rail"}} {
     variable Words
     variable At
     variable Rails
     variable Where
     variable Read
+    variable Noun
     set Words [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*|\S} $text]
     set At 0
     set Rails $rails
     set Where $where
+    set Noun $noun
     set Read {}
     set result [lindex [either] 0]
     if {$At < [llength $Words]} {
@@ -138,6 +147,7 @@ proc verilog::unary {} {
     variable Rails
     variable Where
     variable Read
+    variable Noun
     set word [word]
     incr At
     if {$word eq ""} {
@@ -155,7 +165,7 @@ proc verilog::unary {} {
         set term [list "1'b$word" 4]
     } elseif {[regexp {^[A-Za-z_]} $word]} {
         if {$word ni $Rails} {
-            error "$Where: the function reads $word, which is no data rail"
+            error "$Where: the function reads $word, which is no $Noun"
         }
         if {$word ni $Read} {
             lappend Read $word
@@ -261,6 +271,9 @@ proc verilog::model {library description} {
         lappend lines "module $name ();" "endmodule"
         return [join $lines \n]\n
     }
+    if {[dict get $description kind] eq "static"} {
+        return [static_model $library $description $lines]
+    }
 
     # ports
     set rails {}
@@ -351,6 +364,48 @@ proc verilog::model {library description} {
 
     lappend lines "" "  // Liberty values at $slew ns input transition and $load pF load" "  specify" \
         {*}$paths {*}$checks "  endspecify" "endmodule"
+    return [join $lines \n]\n
+}
+
+# A static cell is its function, with one path from every input that moves
+# an output. The sense in the Liberty must be that of the function.
+proc verilog::static_model {library description lines} {
+    variable slew
+    variable load
+    set path [dict get $library path]
+    set name [dict get $description name]
+    set cell [liberty_read::cell $library $name]
+    set inputs [dict get $description inputs]
+    set outputs [cell::output_pins $description]
+    foreach port $inputs {
+        pin $library $cell $port input
+    }
+    lappend lines "module $name ([join [concat $inputs $outputs] {, }]);" \
+        "  input [join $inputs {, }];" \
+        "  output [join $outputs {, }];" ""
+
+    set paths {}
+    foreach output $outputs {
+        set pin [pin $library $cell $output output]
+        set logic [lindex [expression [dict get $description outputs $output function] $inputs "$path: cell $name output $output" input] 0]
+        lappend lines "  assign $output = $logic;"
+        foreach input $inputs {
+            if {![llength [cell::static_side_states $description $output $input]]} continue
+            set where "$path: cell $name pin $output timing to $input (combinational)"
+            set group [timing $pin $input {combinational ""} $where]
+            set sense [cell::timing_sense $description $output $input]
+            set given [liberty_read::attribute $group timing_sense]
+            if {$given ni [list $sense ""]} {
+                error "$where is $given, not $sense"
+            }
+            set rise [value $library $group cell_rise $where]
+            set fall [value $library $group cell_fall $where]
+            lappend paths "    ($input => $output) = ($rise, $fall);"
+        }
+    }
+
+    lappend lines "" "  // Liberty values at $slew ns input transition and $load pF load" "  specify" \
+        {*}$paths "  endspecify" "endmodule"
     return [join $lines \n]\n
 }
 

@@ -131,7 +131,13 @@ First review
        and ss 125 C is the slow corner.
      - minor
      - Estimates corrected; eight stages take about 7.3 ns at ss 125 C.
-     - Block timing bench.
+     - Block timing bench. The chain bench measures 1.44 to 1.47 ns per
+       stage at ss 125 C with lines of four adders and 110 um of wire, so
+       E7 rises about 10.3 ns after EVAL and the last sums settle about
+       0.6 ns later, past the 10 ns half period at 50 MHz. The block bench
+       decides with routed lines. Its levers are the line driver
+       (``sc16_buf_8``) and the load of the inner lines, which carry six
+       pins.
    * - R14
      - The sign-off DRC places each row cell between taps, so
        ``sc16_dpfa_1`` cannot pass DRC before a tap exists.
@@ -198,14 +204,19 @@ as the shortest simulation that shows it.
        26 ps on the base network (225.0 to 250.8 ps) and by 3 ps on V3t, so
        the gap is far smaller than the case assumed, but it is not zero.
      - minor
-     - The delay stage ties its inputs to the slowest carry plus sum, 1 1 1
-       (471.3 ps on the base network, both outputs rising on their true
-       rails). On the extracted V3t layout at tt the study bench finds
-       0 0 1 and 1 1 0 slowest, at 814.3 ps, 6.7 ps above 0 0 0 and 1 1 1, so
-       the choice is to be measured again for the delay stage. The block bench uses routed capacitance and operand pairs that
-       exercise the slowest sum-to-carry paths.
-     - ``sc16_dpdly_1`` and the block bench are not built yet
-       (``brief:cell:sc16_dpdly_1``, ``sc16:spec:early_evaluation*``).
+     - The delay stage ties its inputs to the slowest carry plus sum. On the
+       extracted adder wired as the stage (``doc/study/stage_ties.tcl``),
+       0 0 1 and 1 1 0 are slowest at tt and ss 125 C, 842.4 and 1112.9 ps
+       from E to Z, 5.3 and 20.0 ps above 0 0 0 and 1 1 1, and
+       ``sc16_dpdly_1`` is tied to 1 1 0. The chain bench
+       (``doc/chain_bench.md``) times the stage with its two line inverters
+       against the adder's slowest sum and slowest carry on the same lines,
+       over every combination and last pair. The block bench uses routed
+       capacitance and operand pairs that exercise the slowest sum-to-carry
+       paths.
+     - Chain bench: D - (ts + tc) is 105.4, 107.7, 94.0 and 124.4 ps at
+       tt, ss 125 C, ff 125 C and ss -40 C. The block bench is not built
+       yet (``sc16:spec:early_evaluation*``).
    * - C4
      - The energy bench drives the inputs from ideal sources, so a difference
        between the capacitance of the two rails of an input pair never shows
@@ -301,7 +312,7 @@ labels, narrowed devices, changed widths and thresholds, and added metal. The
 sign-off caught twelve. Two survived, and a third (the met1 stub) was caught
 only because the committed LEF no longer matched, and survives once the LEF
 is refreshed with ``make views``. The three changes are kept as cases in
-``tests/cases/``, each a patch of the draw script, and
+``tests/cases/``, each a patch of the adder generator, and
 ``tests/cases/draw_case.sh PATCH`` redraws the cell with one of them in a copy
 of the project, refreshes the committed layout and LEF there, and runs the
 drawn checks. All three still pass every drawn check, on the first layout

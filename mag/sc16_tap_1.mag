@@ -49,8 +49,8 @@ port 2 nsew power bidirectional abutment
 << properties >>
 string FIXED_BBOX 0 0 92 1088
 string LEFclass CORE WELLTAP
-string MASKHINTS_NSDM 0 615 92 951
-string MASKHINTS_PSDM 0 119 92 455
+string MASKHINTS_NSDM 0 0 92 119 0 615 92 951
+string MASKHINTS_PSDM 0 119 92 455 0 951 92 1088
 string LEFsite sc16site
 string LEFsymmetry X Y
 << end >>

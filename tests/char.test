@@ -375,6 +375,54 @@ test kit-delays {fa_1 delays of the datasheet beside the kit's Liberty} -body {
     return $result
 } -result {near near near near}
 
+# Our static tables of the kit's buf_2 and inv_2 from their extractions,
+# written and read back as Liberty, against the kit's own Liberty at three
+# points of our grid. A swap of rise and fall or a factor of 2 falls outside.
+proc kit_static {} {
+    global root scratch
+    if {[info exists ::kit_static]} {
+        return $::kit_static
+    }
+    set corner [cell::corner tt_025C_1v80]
+    set workers [expr {[info exists ::env(CHAR_WORKERS)] ? $::env(CHAR_WORKERS) : 1}]
+    set results {}
+    foreach name {sky130_fd_sc_hd__buf_2 sky130_fd_sc_hd__inv_2} {
+        set description [cell::load [file join $root char compare $name.tcl]]
+        set result [char::characterise $corner $description [file join $root build extracted $name.spice] \
+            [file join $root build char tt_025C_1v80 $name] $workers]
+        lappend results [dict merge $result [dict create name $name area 1.0 description $description]]
+    }
+    set path [file join $scratch kit_static.lib]
+    liberty::write $path $corner $results
+    set ::kit_static [liberty_read::read $path]
+}
+proc kit_ratios {name output} {
+    set kit [liberty_read::read [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd lib sky130_fd_sc_hd__tt_025C_1v80.lib]]
+    set ours [kit_static]
+    set result {}
+    foreach table {cell_rise cell_fall rise_transition fall_transition} {
+        foreach {slew load} {0.05 0.005 0.1 0.01 0.25 0.02} {
+            set values {}
+            foreach library [list $ours $kit] {
+                set pin [lindex [liberty_read::pins [liberty_read::cell $library $name] $output] 0]
+                set group [lindex [liberty_read::children $pin timing] 0]
+                set where "$name $table"
+                set lookup [liberty_read::table $library [lindex [liberty_read::children $group $table] 0] $where]
+                lappend values [liberty_read::lookup $lookup [dict create input_net_transition $slew total_output_net_capacitance $load] $where]
+            }
+            set ratio [expr {[lindex $values 0] / [lindex $values 1]}]
+            lappend result [expr {$ratio > 0.85 && $ratio < 1.2 ? "near" : "$table $slew $load [format %.2f $ratio]"}]
+        }
+    }
+    return $result
+}
+test kit-static-buf_2 {buf_2 tables at tt beside the kit's Liberty, measured 1.00 to 1.11} -body {
+    kit_ratios sky130_fd_sc_hd__buf_2 X
+} -result [lrepeat 12 near]
+test kit-static-inv_2 {inv_2 tables at tt beside the kit's Liberty, measured 0.99 to 1.17} -body {
+    kit_ratios sky130_fd_sc_hd__inv_2 Y
+} -result [lrepeat 12 near]
+
 # toggle of a made-up inverting arc: input 50 % at 1.05 and 3.05 ns, output
 # 50 % at 1.25 (falling) and 3.35 ns (rising)
 test measure-toggle {rise and fall delays of a static arc} -body {
@@ -383,10 +431,193 @@ test measure-toggle {rise and fall delays of a static arc} -body {
     set output {1.8 1.8 1.8 1.8 0 0 0 0 1.8 1.8}
     set waves [dict create time $times v(A) $input v(Y) $output i(vVPWR) [lrepeat 10 0]]
     set context [dict create corner [cell::corner tt_025C_1v80] description $dpfa]
-    set run [dict create measure [dict create kind toggle input A output Y rise 1.0 fall 3.0]]
+    set run [dict create measure [dict create kind toggle input A output Y rise 1.0 fall 3.0 slew 0.06 load 0.01]]
     set result [char::measure $context $run $waves]
     list [format %.3f [dict get $result fall_delay]] [format %.3f [dict get $result rise_delay]]
 } -result {0.200 0.300}
+
+# The same inverting arc with supply current: 1 uA of leakage throughout, a
+# 0.5 mA triangle 0.1 ns wide while the output falls (0.025 pC, 0.045 pJ)
+# and a 2 mA one while it rises (0.1 pC, 0.18 pJ less the 10 fF load's
+# 0.0324 pJ). Both output ramps take 0.06 ns from 20 to 80 %.
+proc made_up_toggle {output_end} {
+    set times {0 1.0e-9 1.1e-9 1.2e-9 1.25e-9 1.3e-9 3.0e-9 3.1e-9 3.3e-9 3.35e-9 3.4e-9 5e-9}
+    set input {0 0 1.8 1.8 1.8 1.8 1.8 0 0 0 0 0}
+    set output [list 1.8 1.8 1.8 1.8 0.9 0 0 0 0 0.9 1.8 $output_end]
+    set supply [lrepeat 12 -1e-6]
+    lset supply 4 -5.01e-4
+    lset supply 9 -2.001e-3
+    set waves [dict create time $times v(A) $input v(Y) $output i(vVPWR) $supply]
+    set context [dict create corner [cell::corner tt_025C_1v80] description $::dpfa]
+    set run [dict create measure [dict create kind toggle input A output Y rise 1.0 fall 3.0 slew 0.06 load 0.01]]
+    char::measure $context $run $waves
+}
+test measure-toggle-tables {transitions and energies of a static arc} -body {
+    set result [made_up_toggle 1.8]
+    lmap key {rise_transition fall_transition rise_energy fall_energy} {format %.4f [dict get $result $key]}
+} -result {0.0600 0.0600 0.1476 0.0450}
+test measure-toggle-unsettled {output just short of 90 % of its rail at the end fails} -body {
+    made_up_toggle 1.61
+} -returnCodes error -result {Y ends its rise at 1.610 V}
+test measure-toggle-settled {output just within 90 % of its rail at the end is measured} -body {
+    format %.3f [dict get [made_up_toggle 1.63] rise_delay]
+} -result 0.300
+test measure-toggle-stuck {output that does not follow the input fails} -body {
+    set times {0 1.0e-9 1.1e-9 3.0e-9 3.1e-9 5e-9}
+    set waves [dict create time $times v(A) {0 0 1.8 1.8 0 0} v(Y) [lrepeat 6 0] i(vVPWR) [lrepeat 6 0]]
+    set context [dict create corner [cell::corner tt_025C_1v80] description $dpfa]
+    set run [dict create measure [dict create kind toggle input A output Y rise 1.0 fall 3.0 slew 0.06 load 0.01]]
+    char::measure $context $run $waves
+} -returnCodes error -result {Y ends its rise at 0.000 V}
+
+# static cells
+proc static_cell {inputs function} {
+    dict create name probe kind static pairs {} clocks {} inputs $inputs \
+        outputs [dict create Y [dict create function $function]] supplies {VPWR power VGND ground}
+}
+test sense-buffer {buffer is positive unate} -body {
+    cell::timing_sense [static_cell A A] Y A
+} -result positive_unate
+test sense-inverter {inverter is negative unate} -body {
+    cell::timing_sense [static_cell A !A] Y A
+} -result negative_unate
+test sense-xor {both inputs of an XOR are non-unate} -body {
+    set xor [static_cell {A B} {A ^ B}]
+    list [cell::timing_sense $xor Y A] [cell::timing_sense $xor Y B]
+} -result {non_unate non_unate}
+test sense-both-orders {one input of each sense, either way round} -body {
+    set first [static_cell {A B} {A & !B}]
+    set second [static_cell {A B} {!A & B}]
+    list [cell::timing_sense $first Y A] [cell::timing_sense $first Y B] \
+        [cell::timing_sense $second Y A] [cell::timing_sense $second Y B]
+} -result {positive_unate negative_unate negative_unate positive_unate}
+test sense-unread {input that never moves the output fails} -body {
+    cell::timing_sense [static_cell {A B} {A | (A & B)}] Y B
+} -returnCodes error -result {Y of probe does not depend on B}
+test static-side-states {side states of A in A & !B and in a three-input XOR} -body {
+    list [cell::static_side_states [static_cell {A B} {A & !B}] Y A] \
+        [llength [cell::static_side_states [static_cell {A B C} {A ^ B ^ C}] Y A]]
+} -result {{{B 0}} 4}
+test static-arcs {arcs and senses of A & !B} -body {
+    lmap arc [char::static_arcs [static_cell {A B} {A & !B}]] {
+        list [dict get $arc related] [dict get $arc sense] [dict get $arc states]
+    }
+} -result {{A positive_unate {{B 0}}} {B negative_unate {{A 1}}}}
+test static-no-inputs {static description without inputs fails} -body {
+    cell::load [spill static.tcl {dict create name probe kind static pairs {} clocks {} outputs {Y {function A}} supplies {}}]
+} -returnCodes error -match glob -result {cell description * has no inputs}
+test static-no-function {static output without a function fails} -body {
+    cell::load [spill static.tcl {dict create name probe kind static pairs {} clocks {} inputs A outputs {Y {}} supplies {}}]
+} -returnCodes error -match glob -result {cell description * gives no function of Y}
+test characterise-unknown-kind {cell of an unknown kind fails before any run} -body {
+    char::characterise [cell::corner tt_025C_1v80] [dict create name probe kind mixed] none.spice [file join $scratch mixed] 1
+} -returnCodes error -result {probe is of unknown kind mixed}
+
+# slowest state of each edge, with the rise and fall slowest in different states
+test static-choice-orders {slowest rise and fall states, either order} -body {
+    set states {{B 0} {B 1}}
+    set results {{rise_delay 0.3 fall_delay 0.5} {rise_delay 0.4 fall_delay 0.2}}
+    list [char::static_choice $states $results] [char::static_choice [lreverse $states] [lreverse $results]]
+} -result {{rise {B 1} fall {B 0}} {rise {B 1} fall {B 0}}}
+test static-choice-short {fewer results than states fails} -body {
+    char::static_choice {{B 0} {B 1}} {{rise_delay 0.3 fall_delay 0.5}}
+} -returnCodes error -result {1 results for 2 side states}
+
+test liberty-when {condition of an input word} -body {
+    list [liberty::when {A 1 B 0}] [liberty::when {E 0}]
+} -result {{A & !B} !E}
+
+# Liberty of a made-up static cell A & !B. Every table is the plane
+# base + slew + 10 load (ns, pF), so at 0.1 ns and 0.01 pF it is base + 0.2.
+# The bases differ by arc and edge, so a swap shows: A rises Y by 0.2 + 0.2
+# and drops it by 0.1 + 0.2, B drops Y by 0.15 + 0.2 and rises it by 0.3 + 0.2.
+proc plane {base} {
+    lmap slew $char::slews {lmap load $char::loads {expr {$base + $slew + 10 * $load}}}
+}
+proc made_up_static {} {
+    set description [static_cell {A B} {A & !B}]
+    set bases {A {0.2 0.1} B {0.3 0.15}}
+    set arcs {}
+    foreach arc [char::static_arcs $description] {
+        lassign [dict get $bases [dict get $arc related]] rise fall
+        dict set arc rise [dict create delay [plane $rise] transition [plane 0.01] energy [plane 0.001]]
+        dict set arc fall [dict create delay [plane $fall] transition [plane 0.02] energy [plane 0.002]]
+        lappend arcs $arc
+    }
+    set pins [dict create A {capacitance 0.0015 rise_capacitance 0.0014 fall_capacitance 0.0016} \
+        B {capacitance 0.0025 rise_capacitance 0.0024 fall_capacitance 0.0026}]
+    set leakage [lmap word [cell::words {A B}] {list $word 1.5}]
+    set result [dict create name probe area 5.0 description $description arcs $arcs setups {} \
+        pins $pins leakage 1.5 leakage_states $leakage]
+    set path [file join $::scratch static.lib]
+    liberty::write $path [cell::corner tt_025C_1v80] [list $result]
+    return $path
+}
+test liberty-static-groups {groups of a static cell} -body {
+    set library [liberty_read::read [made_up_static]]
+    set cell [liberty_read::cell $library probe]
+    set input [lindex [liberty_read::pins $cell A] 0]
+    set output [lindex [liberty_read::pins $cell Y] 0]
+    list [lmap group [liberty_read::children $cell leakage_power] {liberty_read::attribute $group when}] \
+        [liberty_read::attribute $input capacitance] [llength [liberty_read::children $input internal_power]] \
+        [liberty_read::attribute $output function] \
+        [lmap group [liberty_read::children $output timing] {
+            list [liberty_read::attribute $group related_pin] [liberty_read::attribute $group timing_sense] \
+                [liberty_read::attribute $group timing_type] \
+                [lmap kind {cell_rise cell_fall rise_transition fall_transition} {llength [liberty_read::children $group $kind]}]
+        }] \
+        [lmap group [liberty_read::children $output internal_power] {
+            list [liberty_read::attribute $group related_pin] \
+                [llength [liberty_read::children $group rise_power]] [llength [liberty_read::children $group fall_power]]
+        }]
+} -result {{{!A & !B} {A & !B} {!A & B} {A & B}} 0.0015 0 {A & !B} {{A positive_unate combinational {1 1 1 1}} {B negative_unate combinational {1 1 1 1}}} {{A 1 1} {B 1 1}}}
+test liberty-static-value {cell_fall of B at 0.1 ns and 0.01 pF} -body {
+    set library [liberty_read::read [made_up_static]]
+    set output [lindex [liberty_read::pins [liberty_read::cell $library probe] Y] 0]
+    foreach group [liberty_read::children $output timing] {
+        if {[liberty_read::attribute $group related_pin] eq "B"} {
+            set table [liberty_read::table $library [lindex [liberty_read::children $group cell_fall] 0] B]
+        }
+    }
+    format %.4f [liberty_read::lookup $table {input_net_transition 0.1 total_output_net_capacitance 0.01} B]
+} -result 0.3500
+test liberty-static-missing-edge {static arc without its fall tables is not written} -body {
+    set description [static_cell A A]
+    set arc [lindex [char::static_arcs $description] 0]
+    dict set arc rise [dict create delay [plane 0.2] transition [plane 0.01] energy [plane 0.001]]
+    set result [dict create name probe area 5.0 description $description arcs [list $arc] setups {} \
+        pins {A {capacitance 0.001 rise_capacitance 0.001 fall_capacitance 0.001}}]
+    set path [file join $scratch cut.lib]
+    list [catch {liberty::write $path [cell::corner tt_025C_1v80] [list $result]} message] $message [file exists $path]
+} -result {1 {liberty: key "fall" not known in dictionary} 0}
+
+# OpenSTA reads the made-up static Liberty without a word and takes each
+# input edge to the output edge and delay of its arc.
+test sta-static {OpenSTA on the made-up static cell} -body {
+    set library [made_up_static]
+    set design [spill static.v "module top (a, b, y);\n  input a, b;\n  output y;\n  probe cell (.A(a), .B(b), .Y(y));\nendmodule\n"]
+    set lines [list "read_liberty $library" "read_verilog $design" "link_design top" \
+        "set_input_transition 0.1 \[get_ports {a b}\]" "set_load 0.01 \[get_ports y\]"]
+    foreach edge {rise fall} {
+        foreach port {a b} {
+            lappend lines "report_checks -unconstrained -${edge}_from \[get_ports $port\] -digits 4"
+        }
+    }
+    set report [exec sta -no_init -no_splash -exit [spill static_sta.tcl [join $lines \n]\n] 2>@1]
+    if {[regexp -nocase -line {^.*(warning|error).*$} $report line]} {
+        error "OpenSTA: $line"
+    }
+    set result {}
+    foreach line [split $report \n] {
+        if {[regexp {^\s+([0-9.]+)\s+[0-9.]+ ([v^]) cell/Y } $line -> delay edge]} {
+            lappend result $edge $delay
+        }
+    }
+    if {[llength $result] != 8} {
+        error "OpenSTA report not read: $report"
+    }
+    return $result
+} -result {^ 0.4000 v 0.3500 v 0.3000 ^ 0.5000}
 
 # Made-up charge run: the pin draws a 2 mA triangle 0.1 ns wide on each
 # edge, 0.1 pC or 55.6 fF at 1.8 V, and VPWR gives 1 uA of leakage

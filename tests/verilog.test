@@ -311,5 +311,78 @@ test icarus-hold {precharge, evaluation delays and hold in Icarus} -body {
     lsearch -all -inline -regexp [split $log \n] {FAIL|verilog_dpfa_hold:}
 } -result {{verilog_dpfa_hold: 0 errors}}
 
+# static cells: sc16_dpdly_1 and a made-up Y = A & !B
+set static_lib [file join $cases verilog_static.lib]
+set static_text [slurp $static_lib]
+set static_cells [file join $scratch static_cells]
+file mkdir $static_cells
+file copy -force [file join $root char cells sc16_dpdly_1.tcl] $static_cells
+set andnot {dict create name probe_andnot kind static pairs {} clocks {} inputs {A B} outputs {Y {function "A & !B"}} supplies {VPWR power VGND ground}}
+spill [file join $static_cells probe_andnot.tcl] $andnot
+
+proc write_static {text} {
+    global scratch static_cells
+    set lib [spill [file join $scratch static.lib] $text]
+    set out [file join $scratch static_out]
+    file delete -force $out
+    verilog::write_models $lib $static_cells $out
+}
+
+proc model_lines {name} {
+    set lines {}
+    foreach line [split [slurp [file join $::scratch static_out $name.v]] \n] {
+        if {[regexp {^\s*(module|input|output|assign|\()} $line]} {
+            lappend lines [string trim $line]
+        }
+    }
+    return $lines
+}
+
+test static-model {ports, assignment and path of the delay stage} -body {
+    write_static $static_text
+    model_lines sc16_dpdly_1
+} -result [list "module sc16_dpdly_1 (E, Z);" "input E;" "output Z;" "assign Z = E;" "(E => Z) = (0.8200, 0.5400);"]
+test static-model-senses {two inputs of opposite sense} -body {
+    write_static $static_text
+    model_lines probe_andnot
+} -result [list "module probe_andnot (A, B, Y);" "input A, B;" "output Y;" "assign Y = A & !B;" \
+    "(A => Y) = (0.1200, 0.0900);" "(B => Y) = (0.1700, 0.0600);"]
+test static-no-arc {missing arc of B fails and writes nothing} -body {
+    set out [file join $scratch static_out]
+    list [catch {write_static [in_pin $static_text Y {related_pin : "B"} {related_pin : "C"}]} message] \
+        $message [glob -nocomplain -directory $out *]
+} -result [list 1 "[file join $scratch static.lib]: cell probe_andnot pin Y timing to B (combinational) is missing" {}]
+test static-wrong-sense {sense that is not the function's fails} -body {
+    write_static [in_pin $static_text Y {negative_unate} {positive_unate}]
+} -returnCodes error -result "[file join $scratch static.lib]: cell probe_andnot pin Y timing to B (combinational) is positive_unate, not negative_unate"
+test static-no-fall {arc without its fall table fails} -body {
+    write_static [in_pin $static_text Z {cell_fall} {ocv_sigma_cell_fall}]
+} -returnCodes error -result "[file join $scratch static.lib]: cell sc16_dpdly_1 pin Z timing to E (combinational) has no cell_fall"
+test static-stranger {function of a pin that is no input fails} -body {
+    set folder [file join $scratch stranger_cells]
+    file mkdir $folder
+    spill [file join $folder probe_andnot.tcl] [string map {{"A & !B"} {"A & !C"}} $andnot]
+    verilog::write_models $static_lib $folder [file join $scratch stranger_out]
+} -returnCodes error -result "$static_lib: cell probe_andnot output Y: the function reads C, which is no input"
+test static-icarus {delay stage in Icarus: Z follows E by the specify delays} -body {
+    write_static $static_text
+    set bench [spill [file join $scratch static_bench.v] {`timescale 1ns/1ps
+module static_bench;
+  reg E = 0;
+  wire Z;
+  sc16_dpdly_1 dut (.E(E), .Z(Z));
+  initial begin
+    #2 E = 1;
+    #2 E = 0;
+    #2 $finish;
+  end
+  always @(Z) if ($realtime > 1.0) $display("Z %b %.3f", Z, $realtime);
+endmodule
+}]
+    set image [file join $scratch static.vvp]
+    exec iverilog -g2012 -gspecify -o $image $bench [file join $scratch static_out sc16_dpdly_1.v] 2>@1
+    lsearch -all -inline -regexp [split [exec vvp -n $image 2>@1] \n] {^Z }
+} -result {{Z 1 2.820} {Z 0 4.540}}
+
 removeDirectory verilog_scratch
 cleanupTests

@@ -7,6 +7,7 @@
 namespace eval draw {
     variable axis 0.0
     variable mirror 1
+    variable painted {}
 }
 
 proc draw::internal {value} {
@@ -22,8 +23,10 @@ proc draw::paint_box {layer x1 y1 x2 y2} {
     if {$x1 >= $x2 || $y1 >= $y2} {
         error "draw: empty $layer box $x1 $y1 $x2 $y2"
     }
+    variable painted
     box [internal $x1] [internal $y1] [internal $x2] [internal $y2]
     paint $layer
+    lappend painted [list $layer $x1 $y1 $x2 $y2]
 }
 
 proc draw::rect {layer x1 y1 x2 y2} {

@@ -9,22 +9,23 @@ operand data. The cells follow the semi-dynamic latch-adder multiplier of
 re-sized for sky130A at 1.8 V.
 
 The library is built on its own 5.44 um row template (`doc/template.md`). The
-first cells are the well tap `sc16_tap_1` and the dual-rail full adder
-`sc16_dpfa_1` (`doc/sc16_dpfa_1.md`, datasheet `doc/sc16_dpfa_1_datasheet.md`).
+first cells are the well tap `sc16_tap_1`, the dual-rail full adder
+`sc16_dpfa_1` (`doc/sc16_dpfa_1.md`, datasheet `doc/sc16_dpfa_1_datasheet.md`)
+and the evaluate-chain stage `sc16_dpdly_1` built from it (`doc/sc16_dpdly_1.md`).
 Their Liberty and Verilog models are described in `doc/characterisation.md`.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
-| `cdl/` | hand-written schematics, one per cell |
-| `mag/` | Magic layouts; `mag/draw/` holds the Magic scripts that write the generated ones |
+| `cdl/` | hand-written schematics, one per cell (`sc16_dpdly_1` includes the adder's) |
+| `mag/` | Magic layouts; `mag/draw/` holds one short script per generated cell, which names its pins, ties and joins and calls the generator in `tech/magic/` |
 | `lef/` | committed LEF abstracts, rebuilt and compared on every run |
 | `lib/` | Liberty at tt 25 C, ss 125 C and ff 125 C, written by the characteriser, rebuilt and compared on every run |
 | `verilog/` | Verilog models with specify, written from the typical Liberty |
 | `char/` | the characteriser, the Liberty and Verilog writers, the datasheet writer, and one description per cell in `char/cells/` |
-| `tech/` | site LEF, Magic and KLayout build scripts, placement helpers |
-| `bench/` | the energy, hold and evaluation benches of the sign-off run, Tcl packages of the SPICE benches (energy statistics, partner capacitance table) and the partner lists in `bench/partners/` |
+| `tech/` | site LEF, the adder layout generator (`tech/magic/dpfa.tcl`), Magic and KLayout build scripts, placement helpers |
+| `bench/` | the energy, hold and evaluation benches of the sign-off run, the evaluate-chain bench with its stand-in inverter, Tcl packages of the SPICE benches (energy statistics, partner capacitance table) and the partner lists in `bench/partners/` |
 | `signoff/` | sign-off configuration, the locked limits and the open items |
 | `tests/` | tcltest suites, `tests/cases/`, `tests/fixtures/`, `tests/faults/` |
 | `doc/` | design notes, the schematic study in `doc/study/`, the design review table |
@@ -32,9 +33,10 @@ Their Liberty and Verilog models are described in `doc/characterisation.md`.
 ## Commands
 
     make          # GDS, LEF, DRC reports, redrawn layouts and the capacitance table, under build/
-    make test     # the tcltest suites, then the sign-off run
+    make test     # the tcltest suites, the chain bench, then the sign-off run
     make captable # capacitance of every net of sc16_dpfa_1 beside its partner (doc/captable.md)
-    make reference # sky130_fd_sc_hd__fa_1 extracted by signoff extract, for the energy bench
+    make reference # fa_1, buf_2 and inv_2 of sky130_fd_sc_hd extracted by signoff extract, for the benches and tests
+    make chain    # the evaluate-chain bench of sc16_dpdly_1 (doc/chain_bench.md), build/chain/
     make lib      # Liberty of every cell at the three corners, build/lib/
     make verilog  # Verilog models from the typical Liberty, build/verilog/
     make datasheet # doc/sc16_dpfa_1_datasheet.md after a sign-off run (ENERGY, RUN)
@@ -79,6 +81,6 @@ The sign-off never fails a stretch row, so each one that is missed or not yet
 measured is listed in `signoff/pending` as a `brief:stretch:` row with its
 figure. A test case of ours that fails is kept in and listed as a
 `brief:miss:` row. The layout changes that survived a fault draw are such
-cases. Each is a patch of a draw script in `tests/cases/`, and
+cases. Each is a patch of the adder generator in `tests/cases/`, and
 `tests/cases/draw_case.sh tests/cases/NAME.patch` redraws the cell with it in
 a copy of the project and runs the drawn checks there.

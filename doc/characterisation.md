@@ -4,9 +4,10 @@ Every cell is characterised from the netlist that `signoff extract` writes
 (`build/extracted/CELL.spice`), with the kit's combined models, by
 `char/char.tcl`. The cell itself is known to the characteriser only through
 its description in `char/cells/CELL.tcl`: its rail pairs, its evaluate pins,
-and the function of each output rail in terms of the data rails. The same
-description drives the Verilog writer and the tests, so a new cell adds a
-description and its tests and nothing else.
+and the function of each output rail in terms of the data rails. A static
+cell lists its inputs instead, with the function of each output in terms of
+them. The same description drives the Verilog writer and the tests, so a new
+cell adds a description and its tests and nothing else.
 
 ## Liberty form of a dual-rail precharge cell
 
@@ -55,6 +56,53 @@ check that order ourselves: `tests/char.test` runs the extracted cell through
 the block's precharge ripple in ngspice and the Verilog model through the same
 steps in Icarus, and both must hold the carry and the sum until their own
 evaluate pin falls.
+
+## Liberty form of a static cell
+
+A static cell (`kind static`) is plain combinational logic, such as the delay
+stage `sc16_dpdly_1` (`Z : "E"`). An input has an arc to an output when some
+level of the other inputs lets the output follow it, and the arc's
+`timing_sense` follows from the function: `positive_unate`, `negative_unate`,
+or `non_unate` where the output moves both ways with the input (an XOR).
+
+| group | content |
+|---|---|
+| input pin | capacitance, rise and fall capacitance, `max_transition`, no internal power |
+| `timing ()` per arc | related pin, `timing_sense`, `timing_type : combinational`, cell_rise, cell_fall, rise_transition, fall_transition |
+| `internal_power ()` per related pin | rise_power and fall_power, named by the output edge |
+| `leakage_power ()` | one per input word, with its `when`, and `cell_leakage_power` as their mean |
+
+Tables, template and limits are those of the precharge cells. An arc is run
+as one toggle, in which the input rises and falls once and the output
+follows both ways, and the output must settle before the next input edge as
+well as at the end of the run. Every arc is run in every side state at the
+middle point of the tables (100 ps, 10 fF). The state with the slowest
+output rise sets the rise tables and the state with the slowest fall sets
+the fall tables, so a non-unate arc can take the two from different states.
+The energy of an edge is the VPWR charge from the input edge to the next
+one, less the leakage of the settled state and, for a rising output, less
+the load's CV2. An input's capacitance is the mean over the side states in
+which it moves an output, and leakage is the DC operating point of every
+input word.
+
+The Verilog model of a static cell assigns the function to each output and
+gives each arc one path, `(E => Z) = (rise, fall)`, from cell_rise and
+cell_fall of the typical Liberty at the same point. The writer stops if
+the Liberty's `timing_sense` of an arc is not that of the function.
+
+The static tables are checked against the kit's own Liberty. `tests/char.test`
+characterises the extracted `sky130_fd_sc_hd__buf_2` and
+`sky130_fd_sc_hd__inv_2` at tt and looks up both Liberty files at 50 ps and
+5 fF, 100 ps and 10 fF, and 250 ps and 20 fF. Every ratio must lie between
+0.85 and 1.2. A swap of rise and fall puts at least one ratio of each cell
+outside that range. The ratios below, ours over the kit's, are from the
+characteriser's runs at tt on both `signoff extract` netlists, the same runs
+the test makes, with three workers.
+
+| cell | cell_rise | cell_fall | rise_transition | fall_transition |
+|---|---|---|---|---|
+| buf_2 | 1.00 to 1.02 | 1.07 to 1.11 | 1.11 | 1.03 to 1.11 |
+| inv_2 | 1.09 to 1.13 | 0.99 to 1.04 | 1.07 to 1.17 | 1.02 to 1.04 |
 
 ## How a corner is run
 

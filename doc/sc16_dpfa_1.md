@@ -71,9 +71,10 @@ That is 66 transistors, against 28 in `sky130_fd_sc_hd__fa_1`.
 
 ## Layout
 
-`mag/sc16_dpfa_1.mag` is written by the Magic script `mag/draw/sc16_dpfa_1.tcl`
-(`make draw`), and the sign-off checks on every run that the committed file is
-what the script draws today. The cell is mirror-symmetric about its vertical
+`mag/sc16_dpfa_1.mag` is written by the adder generator `tech/magic/dpfa.tcl`,
+called by `mag/draw/sc16_dpfa_1.tcl` (`make draw`), and the sign-off checks on
+every run that the committed file is what the generator draws today. The same
+generator draws `sc16_dpdly_1`. The cell is mirror-symmetric about its vertical
 centre line. The left half holds the true side of every pair and the right
 half its mirror image, so the dynamic nodes, the output rails and the mirror
 pairs of internal nodes see the same diffusion and wiring.

@@ -37,6 +37,15 @@ ports, like the kit's `tapvpwrvgnd_1`, and it also fills one-site gaps in the
 first routed block, since a gap of one or two sites would leave the n-wells of
 its neighbours 0.46 or 0.92 um apart.
 
+Its implants reach the cell edges as those of the row cells do: NSDM along
+the VGND edge (0 to 0.595 um, then PSDM over the p-tap) and PSDM along the
+VPWR edge (4.755 to 5.44 um, above the NSDM of the n-tap). With implants only
+over its two taps, a tap placed diagonally to another tap across a shared
+rail left a point contact of PSDM between the neighbouring cells (psdm.1 and
+psdm.2 in the abutment array of the sign-off once sc16_dpdly_1 joined the
+library). `tests/template.test` checks both edge bands of every committed
+layout.
+
 ## Tap pitch
 
 The kit's latch-up rules, as Magic's sky130A deck applies them, require every

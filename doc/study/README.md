@@ -265,3 +265,33 @@ keepers take each listed size, at ff, 125 C and at ss, -40 C and 125 C. The
 table in `doc/sc16_dpfa_1.md` comes from
 
     tclsh doc/study/keeper_sweep.tcl build/extracted/sc16_dpfa_1.spice build/study/keeper 5 0.84/1 0.42/1 0.84/2 0.84/4 0.84/8 0.42/8
+
+## Tied inputs of the delay stage
+
+`stage_ties.tcl` wires the extracted adder as the delay stage once for each
+of the eight combinations: the data rails on the supplies, EC on the stage
+input E, ES on the carry rail that rises and the rising sum rail as Z. The
+other two output rails and Z carry 10 fF each. It times E to Z at 50 % on
+both edges with a 100 ps ramp on E.
+
+    tclsh doc/study/stage_ties.tcl build/extracted/sc16_dpfa_1.spice build/study/ties
+
+The table is the run on the extraction of the landed adder (layout unchanged
+since commit ce9f5fd), E rising / E falling in ps.
+
+| A B CI | tt 25 C | ss 125 C | ff 125 C | ss -40 C |
+|---|---|---|---|---|
+| 0 0 0 | 837.1 / 547.5 | 1092.9 / 716.2 | 733.1 / 427.6 | 975.3 / 708.5 |
+| 0 0 1 | 842.4 / 550.8 | 1112.9 / 720.7 | 744.3 / 430.9 | 974.2 / 712.5 |
+| 0 1 0 | 838.5 / 553.1 | 1111.0 / 724.1 | 742.2 / 432.4 | 966.8 / 715.8 |
+| 0 1 1 | 833.7 / 549.2 | 1097.9 / 719.3 | 734.5 / 429.3 | 965.7 / 710.2 |
+| 1 0 0 | 833.7 / 549.2 | 1097.9 / 719.2 | 734.5 / 429.3 | 965.7 / 710.2 |
+| 1 0 1 | 838.5 / 553.1 | 1111.1 / 724.1 | 742.2 / 432.4 | 966.8 / 715.9 |
+| 1 1 0 | 842.4 / 550.8 | 1112.9 / 720.7 | 744.3 / 431.0 | 974.3 / 712.5 |
+| 1 1 1 | 837.0 / 547.5 | 1092.9 / 716.2 | 733.1 / 427.6 | 975.3 / 708.5 |
+
+Each combination and its complement agree to 0.1 ps, because the cell is
+mirror-symmetric. 0 0 1 and 1 1 0 are the slowest at tt, ss 125 C and
+ff 125 C, and at ss -40 C they are 1.0 ps behind 0 0 0 and 1 1 1. The stage
+is tied to 1 1 0 of the two. Its carry then rises on CO_T, which drives the
+sum evaluate line, and Z is S_F.

@@ -1,0 +1,108 @@
+# sc16_dpdly_1
+
+`sc16_dpdly_1` is one stage of the evaluate chain of the multiplier. It is
+the `sc16_dpfa_1` circuit, every device kept, with its data rails tied inside
+the cell to A B CI = 1 1 0. The stage input E drives the carry evaluate EC,
+the carry rail that rises (CO_T) drives the sum evaluate ES, and the sum rail
+that rises (S_F) is the output Z. A rising E therefore passes one carry
+evaluation and one sum evaluation of the row cells' own devices before Z
+rises, and a falling E precharges the carry and then the sum, so Z falls
+after E in chain order. The delay tracks the adder at every corner and needs
+no sizing of its own.
+
+## Function
+
+| E | Z |
+|---|---|
+| low | low, after the precharge ripple |
+| high | high, after a carry and a sum evaluation |
+
+Logically the stage is a buffer. Its Liberty (`lib/`) has one combinational
+positive-unate arc from E to Z, whose rising edge is the evaluation path and
+whose falling edge is the precharge ripple, and its Verilog model is
+`assign Z = E` with those two delays. EVAL must be low at power-up, like
+every evaluate line of the block.
+
+## Pins
+
+| pin | direction | function |
+|---|---|---|
+| E | input | evaluate line in |
+| Z | output | evaluate line out, to the line drivers |
+| VPWR, VGND | supply | 1.8 V and ground rails |
+| VPB, VNB | bias | n-well and substrate, tied by `sc16_tap_1` |
+
+## Circuit and layout
+
+The schematic `cdl/sc16_dpdly_1.cdl` includes the adder's schematic and
+instantiates it once with the ties. The layout is drawn by the adder's
+generator (`tech/magic/dpfa.tcl`), called from `mag/draw/sc16_dpdly_1.tcl`
+with the pins E and Z, the six ties and one join, so any change to the adder
+reaches the stage on the next `make draw`. Each tied input line is strapped
+to its rail by a met1 strap, placed by the generator in a column that is
+free of other met1 from the line to the rail. The ES line runs on li1 to
+the keeper gate stub of CO_T and is dropped onto it by an mcon. The unused
+output rails CO_F and S_T keep their stubs but have no pin.
+
+With the inputs tied, CO_F and S_T never leave the low level, so a load on
+them would change neither the delay nor the supply current, and the stage
+adds none. The carry rail that moves (CO_T) drives the stage's own sum
+evaluate line, 10.2 fF at tt by the adder's Liberty, where a carry in the
+row drives one adder data input of 7.9 to 9.1 fF plus its route.
+
+### Choice of the tied combination
+
+The eight combinations were run on the extracted adder wired as the stage
+(`doc/study/stage_ties.tcl`, table in `doc/study/README.md`). 0 0 1 and
+1 1 0 are the slowest at tt and at ss 125 C (842.4 ps and 1112.9 ps from E
+to Z), 5.3 and 20.0 ps above 0 0 0 and 1 1 1. At ss -40 C, 0 0 0 and 1 1 1
+lead by 1.0 ps. The mirror symmetry of the adder makes each combination and
+its complement equal, and 1 1 0 was taken of the two.
+
+## Figures
+
+Delays at a 100 ps input slew (20 to 80 %) and 10 fF on the output, timed at
+50 %. The stage's are read from the committed Liberty (`char/char.tcl` on the
+extracted netlist). Beside them is the slowest input-to-COUT delay plus the
+slowest input-to-SUM delay of `sky130_fd_sc_hd__fa_1` at the same slew and
+load, each the worse of its rising and falling edge, from the datasheet run
+of `char/datasheet.tcl` on the kit cell's extraction
+(`doc/sc16_dpfa_1_datasheet.md`, commit 8c36784).
+
+| figure | tt 25 C | ss 125 C | ff 125 C |
+|---|---|---|---|
+| E rise to Z rise (ps) | 863 | 1137 | 765 |
+| E fall to Z fall (ps) | 577 | 749 | 451 |
+| fa_1 carry plus sum (ps) | 1169 | 1492 | 869 |
+| E capacitance (fF) | 11.3 | 11.4 | 12.0 |
+
+| cell | width (um) | height (um) | area (um2) |
+|---|---|---|---|
+| sc16_dpdly_1 | 25.760 | 5.440 | 140.13 |
+| sky130_fd_sc_hd__fa_1 | 7.360 | 2.720 | 20.02 |
+
+The stage has the adder's outline, 7.0 times the area of fa_1.
+
+## In the chain
+
+In the block each stage drives its evaluate line through two inverters. The
+chain bench (`bench/chain.tcl`, `doc/chain_bench.md`) times one, two and
+three stages on lines of four extracted adders and 110 um of wire, beside
+the adder's slowest sum delay ts and slowest data-to-carry delay tc on the
+same lines. D is the least stage delay from line to line, and the margin
+D - (ts + tc) is the time by which a line rises after the carries it waits
+for have settled. The figures are from the run of the chain bench in
+`doc/chain_bench.md`.
+
+| figure (ps) | tt 25 C | ss 125 C | ff 125 C | ss -40 C |
+|---|---|---|---|---|
+| D, line rise to next line rise | 1137.2 | 1437.7 | 997.8 | 1343.3 |
+| D, line fall to next line fall, largest | 804.6 | 1041.7 | 646.4 | 1000.9 |
+| ts | 480.3 | 623.0 | 429.5 | 564.9 |
+| tc | 551.5 | 706.9 | 474.3 | 654.0 |
+| D - (ts + tc) | 105.4 | 107.7 | 94.0 | 124.4 |
+
+The margin is positive at every corner, about 100 ps or 7 to 10 % of D,
+because the two line inverters come on top of a carry and a sum evaluation
+of the row cells' own devices. The inverters are a stand-in of the size of
+`sky130_fd_sc_hd__inv_2` until `sc16_inv_2` exists.
