@@ -326,16 +326,11 @@ proc chain_bench::prepare {folder process temperature stages netlists} {
         stages $stages cycles $cycles timing $timing adders $adders
 }
 
-# ngspice in batch mode on one thread, set up as by energy::run_ngspice but
-# not waited for, so that several can run at once
+# ngspice in batch mode on one thread, not waited for, so that several can
+# run at once
 proc chain_bench::launch {run} {
     set folder [dict get $run folder]
-    set channel [open [file join $folder .spiceinit] w]
-    puts $channel "set num_threads=1"
-    puts $channel "set ngbehavior=hsa"
-    puts $channel "set ng_nomodcheck"
-    close $channel
-    set ::env(OMP_NUM_THREADS) 1
+    energy::spice_settings $folder
     set here [pwd]
     cd $folder
     set pipe [open [list |ngspice -b [dict get $run deck] -o chain.log 2>@1] r]

@@ -10,15 +10,19 @@ namespace eval energy {
     variable transitions 64
 }
 
-# ngspice in batch mode on one thread, in the deck's folder; returns the log
-proc energy::run_ngspice {folder deck} {
+# ngspice settings of a run folder: one thread
+proc energy::spice_settings {folder} {
     set channel [open [file join $folder .spiceinit] w]
     puts $channel "set num_threads=1"
     puts $channel "set ngbehavior=hsa"
     puts $channel "set ng_nomodcheck"
     close $channel
-
     set ::env(OMP_NUM_THREADS) 1
+}
+
+# ngspice in batch mode on one thread, in the deck's folder; returns the log
+proc energy::run_ngspice {folder deck} {
+    spice_settings $folder
     set here [pwd]
     cd $folder
     set failed [catch {exec ngspice -b $deck -o [file rootname $deck].log > ngspice.out 2>@1} message]

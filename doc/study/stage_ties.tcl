@@ -1,20 +1,24 @@
 #!/usr/bin/env tclsh
 # E-to-Z delay of the delay stage for each of the eight tied combinations
 #
-# usage: tclsh doc/study/stage_ties.tcl NETLIST FOLDER
+# usage: tclsh doc/study/stage_ties.tcl NETLIST FOLDER ?STAGE?
 # NETLIST is the extracted adder (build/extracted/sc16_dpfa_1.spice). Each
 # combination is the adder wired as the stage: data rails on the supplies,
 # EC driven by E, ES by the carry rail that rises, Z the sum rail that rises.
+# STAGE, the extracted sc16_dpdly_1, is timed beside them on the same load.
 
 set root [file normalize [file join [file dirname [info script]] .. ..]]
 source [file join $root bench energy_post.tcl]
 
-lassign $argv netlist folder
-if {$folder eq "" || ![file readable $netlist]} {
-    puts stderr "usage: tclsh doc/study/stage_ties.tcl NETLIST FOLDER (netlist '$netlist' not readable)"
+lassign $argv netlist folder stage
+if {$folder eq "" || ![file readable $netlist] || ($stage ne "" && ![file readable $stage])} {
+    puts stderr "usage: tclsh doc/study/stage_ties.tcl NETLIST FOLDER ?STAGE? (a netlist is not readable)"
     exit 2
 }
 set netlist [file normalize $netlist]
+if {$stage ne ""} {
+    set stage [file normalize $stage]
+}
 set folder [file normalize $folder]
 file mkdir $folder
 
@@ -30,12 +34,15 @@ proc bits_of {code} {
 }
 
 proc deck {path process temp} {
-    global env netlist vdd load rise fall edge
+    global env netlist stage vdd load rise fall edge
     set lines {}
     lappend lines "* delay stage ties at $process $temp C"
     lappend lines ".lib \"[file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]\" $process"
     lappend lines ".temp $temp"
     lappend lines ".include \"$netlist\""
+    if {$stage ne ""} {
+        lappend lines ".include \"$stage\""
+    }
     lappend lines ".option method=gear reltol=1e-4"
     lappend lines "VDD vdd 0 $vdd"
     lappend lines "VE e 0 PWL(0 0 ${rise}n 0 [expr {$rise + $edge}]n $vdd ${fall}n $vdd [expr {$fall + $edge}]n 0)"
@@ -62,6 +69,11 @@ proc deck {path process temp} {
         lappend measures ".meas tran rise$code trig v(e) val=$half rise=1 targ v(z$code) val=$half rise=1"
         lappend measures ".meas tran fall$code trig v(e) val=$half fall=1 targ v(z$code) val=$half fall=1"
     }
+    if {$stage ne ""} {
+        lappend lines "XSTAGE e zstage 0 0 vdd vdd sc16_dpdly_1" "Czstage zstage 0 $load"
+        lappend measures ".meas tran risestage trig v(e) val=$half rise=1 targ v(zstage) val=$half rise=1"
+        lappend measures ".meas tran fallstage trig v(e) val=$half fall=1 targ v(zstage) val=$half fall=1"
+    }
     lappend lines ".tran 1p 10n" {*}$measures ".end"
     set channel [open $path w]
     puts $channel [join $lines \n]
@@ -76,7 +88,11 @@ foreach {process temp} $corners {
     deck [file join $sub ties.sp] $process $temp
     set log [energy::run_ngspice $sub ties.sp]
     set text [read [set channel [open $log r]]][close $channel]
-    for {set code 0} {$code < 8} {incr code} {
+    set codes {0 1 2 3 4 5 6 7}
+    if {$stage ne ""} {
+        lappend codes stage
+    }
+    foreach code $codes {
         foreach kind {rise fall} {
             if {![regexp -line "^${kind}$code\\s*=\\s*(\\S+)" $text -> value] || ![string is double -strict $value]} {
                 error "no $kind$code measurement at $name in $log"
@@ -92,6 +108,13 @@ for {set code 0} {$code < 8} {incr code} {
     set row "| [join [bits_of $code] { }] |"
     dict for {name values} $results {
         append row [format " %.1f / %.1f |" [dict get $values $code rise] [dict get $values $code fall]]
+    }
+    puts $row
+}
+if {$stage ne ""} {
+    set row "| sc16_dpdly_1 |"
+    dict for {name values} $results {
+        append row [format " %.1f / %.1f |" [dict get $values stage rise] [dict get $values stage fall]]
     }
     puts $row
 }

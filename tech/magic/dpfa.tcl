@@ -397,12 +397,9 @@ foreach first $stack_boxes {
     }
 }
 
-# input lines on li1. At the crossing of a twisted pair the rail that
-# climbs takes a met2 bridge on the dco level, which is free at the axis,
-# and the rail that drops steps down in li1 on the axis.
-set bridge_offset 0.34
-set line_segments {}
-foreach net [lsort [array names input_level]] {
+# pad positions of an input on the left and on the right half, in order
+proc pad_halves {net} {
+    global input_pads axis
     set left {}
     set right {}
     foreach pad $input_pads {
@@ -410,8 +407,16 @@ foreach net [lsort [array names input_level]] {
         if {$name ne $net} continue
         if {$x < $axis} {lappend left $x} else {lappend right $x}
     }
-    set left [lsort -real $left]
-    set right [lsort -real $right]
+    list [lsort -real $left] [lsort -real $right]
+}
+
+# input lines on li1. At the crossing of a twisted pair the rail that
+# climbs takes a met2 bridge on the dco level, which is free at the axis,
+# and the rail that drops steps down in li1 on the axis.
+set bridge_offset 0.34
+set line_segments {}
+foreach net [lsort [array names input_level]] {
+    lassign [pad_halves $net] left right
     if {$net in $twisted} {
         set y_left [input_y $net 0.0]
         set y_right [input_y $net $cell_width]
@@ -628,14 +633,8 @@ proc grid_pin {net layer x y class use} {
 # of the left half, or of the right half for a rail that has none there
 foreach net $input_nets {
     if {![dict exists $pins $net]} continue
-    set left {}
-    set right {}
-    foreach pad $input_pads {
-        lassign $pad name x
-        if {$name ne $net} continue
-        if {$x < $axis} {lappend left $x} else {lappend right $x}
-    }
-    set xs [lsort -real [expr {[llength $left] > 0 ? $left : $right}]]
+    lassign [pad_halves $net] left right
+    set xs [expr {[llength $left] > 0 ? $left : $right}]
     set middle [expr {([lindex $xs 0] + [lindex $xs end]) / 2.0}]
     set x [expr {0.23 + 0.46 * round(($middle - 0.23) / 0.46)}]
     if {$x < [lindex $xs 0] - 0.08 || $x > [lindex $xs end] + 0.08} {

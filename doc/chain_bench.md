@@ -139,10 +139,11 @@ most 3.3 ps, D fall by 2.4 ps, ts by 1.7 ps and tc by 0.5 ps.
 
 ## Results
 
-From `tclsh bench/chain.tcl` with two workers on the working tree of
-20 December 2026, with the extracted `sc16_dpdly_1`
-(`build/extracted/sc16_dpdly_1.spice`, md5 `8aa211e1`) and the extracted
-`sc16_dpfa_1`. The twelve runs took 203 s on two cores.
+From `make chain` (two workers) in the CI run of commit 0268eb1 on a fresh
+clone, on the extracted `sc16_dpdly_1` and `sc16_dpfa_1` of that run. The
+tables below show the figures to 0.1 ps, and the CI run printed the same
+figures as an earlier run on the working tree, which took 203 s on two
+cores.
 
 | stage, D rise / D fall (ps) | tt 25 C | ss 125 C | ff 125 C | ss -40 C |
 |---|---|---|---|---|

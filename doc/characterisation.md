@@ -168,3 +168,8 @@ have nothing to simulate for it, and its Liberty is checked for pins and area.
 The fault with S_T and S_F crossed in both the schematic and the layout passes
 LVS and is caught by logic (37 of 249 steps differ at tt). The whole CI run
 took 23 min 16 s, of which `make test` took 1395 s.
+
+With `sc16_dpdly_1` in the library (`.ci/run` on a fresh clone of commit
+0268eb1, same conditions), the stage took 9, 11 and 6 s at tt, ss 125 C and
+ff 125 C, beside 180, 174 and 162 s for sc16_dpfa_1. Logic passes 31 of 31
+items, liberty 53 of 53 and arcs 282 of 282 for the three cells.

@@ -61,20 +61,27 @@ its complement equal, and 1 1 0 was taken of the two.
 
 ## Figures
 
-Delays at a 100 ps input slew (20 to 80 %) and 10 fF on the output, timed at
-50 %. The stage's are read from the committed Liberty (`char/char.tcl` on the
-extracted netlist). Beside them is the slowest input-to-COUT delay plus the
-slowest input-to-SUM delay of `sky130_fd_sc_hd__fa_1` at the same slew and
-load, each the worse of its rising and falling edge, from the datasheet run
-of `char/datasheet.tcl` on the kit cell's extraction
-(`doc/sc16_dpfa_1_datasheet.md`, commit 8c36784).
+Delays are timed at 50 % with 10 fF on the output. The first two rows are
+read from the committed Liberty (`char/char.tcl` on the extracted netlist) at
+a 100 ps input slew (20 to 80 %). The next two come from
+`doc/study/stage_ties.tcl` on the extraction of commit 0268eb1, with a 100 ps
+ramp from 0 to 100 %, and add ss -40 C. Beside them is the slowest
+input-to-COUT delay plus the slowest input-to-SUM delay of
+`sky130_fd_sc_hd__fa_1` at a 100 ps slew and 10 fF, each the worse of its
+rising and falling edge, from the datasheet run of `char/datasheet.tcl` on
+the kit cell's extraction (`doc/sc16_dpfa_1_datasheet.md`, commit 8c36784).
 
-| figure | tt 25 C | ss 125 C | ff 125 C |
-|---|---|---|---|
-| E rise to Z rise (ps) | 863 | 1137 | 765 |
-| E fall to Z fall (ps) | 577 | 749 | 451 |
-| fa_1 carry plus sum (ps) | 1169 | 1492 | 869 |
-| E capacitance (fF) | 11.3 | 11.4 | 12.0 |
+| figure | tt 25 C | ss 125 C | ff 125 C | ss -40 C |
+|---|---|---|---|---|
+| E rise to Z rise, Liberty (ps) | 863 | 1137 | 765 | |
+| E fall to Z fall, Liberty (ps) | 577 | 749 | 451 | |
+| E rise to Z rise, study run (ps) | 857 | 1131 | 757 | 991 |
+| E fall to Z fall, study run (ps) | 562 | 734 | 439 | 727 |
+| fa_1 carry plus sum (ps) | 1169 | 1492 | 869 | |
+| E capacitance, Liberty (fF) | 11.3 | 11.4 | 12.0 | |
+
+At tt the stage's rising delay is 26 % shorter than a carry plus a sum of
+fa_1 at the same slew and load, and 12 % shorter at ff 125 C.
 
 | cell | width (um) | height (um) | area (um2) |
 |---|---|---|---|
@@ -91,8 +98,8 @@ three stages on lines of four extracted adders and 110 um of wire, beside
 the adder's slowest sum delay ts and slowest data-to-carry delay tc on the
 same lines. D is the least stage delay from line to line, and the margin
 D - (ts + tc) is the time by which a line rises after the carries it waits
-for have settled. The figures are from the run of the chain bench in
-`doc/chain_bench.md`.
+for have settled. The figures are from `make chain` in the CI run of commit
+0268eb1 on a fresh clone.
 
 | figure (ps) | tt 25 C | ss 125 C | ff 125 C | ss -40 C |
 |---|---|---|---|---|

@@ -274,10 +274,11 @@ input E, ES on the carry rail that rises and the rising sum rail as Z. The
 other two output rails and Z carry 10 fF each. It times E to Z at 50 % on
 both edges with a 100 ps ramp on E.
 
-    tclsh doc/study/stage_ties.tcl build/extracted/sc16_dpfa_1.spice build/study/ties
+    tclsh doc/study/stage_ties.tcl build/extracted/sc16_dpfa_1.spice build/study/ties build/extracted/sc16_dpdly_1.spice
 
-The table is the run on the extraction of the landed adder (layout unchanged
-since commit ce9f5fd), E rising / E falling in ps.
+The table is the run on the extractions of commit 0268eb1 (the adder's
+layout unchanged since commit ce9f5fd), E rising / E falling in ps. The last
+row is the drawn stage on the same load, added once it was extracted.
 
 | A B CI | tt 25 C | ss 125 C | ff 125 C | ss -40 C |
 |---|---|---|---|---|
@@ -289,9 +290,12 @@ since commit ce9f5fd), E rising / E falling in ps.
 | 1 0 1 | 838.5 / 553.1 | 1111.1 / 724.1 | 742.2 / 432.4 | 966.8 / 715.9 |
 | 1 1 0 | 842.4 / 550.8 | 1112.9 / 720.7 | 744.3 / 431.0 | 974.3 / 712.5 |
 | 1 1 1 | 837.0 / 547.5 | 1092.9 / 716.2 | 733.1 / 427.6 | 975.3 / 708.5 |
+| sc16_dpdly_1 | 856.6 / 561.5 | 1131.0 / 734.3 | 756.5 / 438.9 | 990.7 / 726.8 |
 
 Each combination and its complement agree to 0.1 ps, because the cell is
 mirror-symmetric. 0 0 1 and 1 1 0 are the slowest at tt, ss 125 C and
 ff 125 C, and at ss -40 C they are 1.0 ps behind 0 0 0 and 1 1 1. The stage
 is tied to 1 1 0 of the two. Its carry then rises on CO_T, which drives the
-sum evaluate line, and Z is S_F.
+sum evaluate line, and Z is S_F. The drawn stage is 14 to 19 ps slower than
+1 1 0 on the adder, because its CO_T also carries the li1 that joins it to
+the ES line.
