@@ -395,7 +395,10 @@ proc verilog::static_model {library description lines} {
             set group [timing $pin $input {combinational ""} $where]
             set sense [cell::timing_sense $description $output $input]
             set given [liberty_read::attribute $group timing_sense]
-            if {$given ni [list $sense ""]} {
+            if {$given eq ""} {
+                error "$where has no timing_sense"
+            }
+            if {$given ne $sense} {
                 error "$where is $given, not $sense"
             }
             set rise [value $library $group cell_rise $where]

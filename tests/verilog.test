@@ -355,6 +355,9 @@ test static-no-arc {missing arc of B fails and writes nothing} -body {
 test static-wrong-sense {sense that is not the function's fails} -body {
     write_static [in_pin $static_text Y {negative_unate} {positive_unate}]
 } -returnCodes error -result "[file join $scratch static.lib]: cell probe_andnot pin Y timing to B (combinational) is positive_unate, not negative_unate"
+test static-no-sense {arc without its timing_sense fails} -body {
+    write_static [in_pin $static_text Z {timing_sense : positive_unate;} {}]
+} -returnCodes error -result "[file join $scratch static.lib]: cell sc16_dpdly_1 pin Z timing to E (combinational) has no timing_sense"
 test static-no-fall {arc without its fall table fails} -body {
     write_static [in_pin $static_text Z {cell_fall} {ocv_sigma_cell_fall}]
 } -returnCodes error -result "[file join $scratch static.lib]: cell sc16_dpdly_1 pin Z timing to E (combinational) has no cell_fall"
