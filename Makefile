@@ -10,6 +10,7 @@ BUILD      := build
 PYTHON_EXE ?= python3
 MAGIC      := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 CONFIG     := signoff/sc16.toml
+JOBS       ?= $(shell nproc)
 
 ifndef PDK_ROOT
 $(error PDK_ROOT is not set; it must name the folder that holds sky130A)
@@ -29,6 +30,10 @@ export PDK_ROOT
 .DELETE_ON_ERROR:
 
 .PHONY: all gds lef mag extract reference captable lib verilog datasheet views test unit chain signoff draw clean
+
+# Each corner already runs one ngspice per core, so under -j the corners
+# still go one at a time.
+.NOTPARALLEL: lib
 
 all: gds lef mag captable reference lib verilog
 
@@ -97,18 +102,26 @@ views: lef captable lib verilog
 draw: mag
 	cp $(MAG) mag/
 
+# every suite in its own tclsh, one per core
+TEST_WORKERS ?= $(JOBS)
 unit: reference extract
-	tclsh tests/all.tcl
+	tclsh tests/all.tcl -workers $(TEST_WORKERS)
 
-# evaluate-chain bench of sc16_dpdly_1, two ngspice runs at a time
-CHAIN_WORKERS ?= 2
+# evaluate-chain bench of sc16_dpdly_1, one ngspice run per core
+CHAIN_WORKERS ?= $(JOBS)
 chain: extract
 	tclsh bench/chain.tcl $(BUILD)/chain $(CHAIN_WORKERS)
 
 signoff: all
 	signoff run $(CONFIG)
 
-test: unit chain signoff
+# stages timed one by one into build/stages.txt, which .ci/run prints
+test:
+	@rm -f $(BUILD)/stages.txt
+	@.ci/stage build $(MAKE) -j$(JOBS) all
+	@.ci/stage unit $(MAKE) unit
+	@.ci/stage benches $(MAKE) chain
+	@.ci/stage signoff $(MAKE) signoff
 
 clean:
 	rm -rf $(BUILD)

@@ -18,6 +18,11 @@ namespace eval energy_bench {
     # The truncation error sets the steps. The largest step only matters in
     # the quiet half microseconds of the long cycle.
     variable largest_step 10.0
+
+    # KLU only on decks that hold the long cycle, where it saves a quarter of
+    # the run and moved no figure by more than 0.5 %. On the 4 ns decks it
+    # moved NED and the input spread by up to 0.7 % (doc/energy_bench.md).
+    variable long_solver klu
 }
 
 # Measured runs: every data order and fa_1 on the short cycle and, at ff, the
@@ -209,6 +214,7 @@ proc energy_bench::write_deck {path header netlist references instances sequence
     variable reference
     variable load
     variable largest_step
+    variable long_solver
     set half [expr {$vdd / 2.0}]
     set cycles [llength $sequence]
     set all [lsearch -all $sequence *]
@@ -240,7 +246,8 @@ proc energy_bench::write_deck {path header netlist references instances sequence
     dict for {kind item} $references {
         lappend deck ".include \"[lindex $item 0]\""
     }
-    lappend deck ".option reltol=1e-3 chgtol=1e-17"
+    set solver [expr {"long" in $periods ? " $long_solver" : ""}]
+    lappend deck ".option reltol=1e-3 chgtol=1e-17$solver"
     lappend deck ""
     lappend deck ".subckt sc16_energy_driver in out supply"
     lappend deck "XP out in supply supply sky130_fd_pr__pfet_01v8 w=1 l=0.15"
@@ -447,6 +454,12 @@ proc energy_bench::main {} {
     puts $channel [energy::table $instances $results $sequence]
     close $channel
 
+    puts [energy::format_figures [printed $evaluated]]
+}
+
+# every figure the bench prints, from the evaluated log
+proc energy_bench::printed {evaluated} {
+    set results [dict get $evaluated results]
     set figures [dict get $evaluated figures]
     dict set figures dpfa_energy_fj [dict get $results early mean]
     dict set figures fa1_energy_fj [dict get $results fa1 mean]
@@ -454,7 +467,7 @@ proc energy_bench::main {} {
     dict for {rail charge} [dict get $results early charges] {
         dict set figures dpfa_charge_${rail}_fc $charge
     }
-    puts [energy::format_figures $figures]
+    return $figures
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

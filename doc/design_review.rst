@@ -30,7 +30,7 @@ First review
        on all 64 ordered input transitions. The limits stay at NED 3 % and
        NSD 1 %.
      - Energy bench of the sign-off on the extracted V3t layout, all 64
-       transitions in four data orders at every CI corner: NED 2.36 to
+       transitions in four data orders at every CI corner: NED 2.37 to
        2.60 %, NSD 0.54 to 0.62 % (whole sign-off run, rows ``dpfa_ned`` and
        ``dpfa_nsd`` met). The variants are compared in
        ``doc/study/README.md``.
@@ -93,7 +93,8 @@ First review
      - serious
      - Three block cycles at tt and ss 125 C, function left to Icarus, CI
        corners tt 25 C, ss 125 C and ff 125 C, 5 x 5 tables.
-     - CI wall time, recorded in each issue's closing note.
+     - CI wall time, recorded in each issue's closing note; the split by
+       stage and the budget in ``doc/ci.md``.
    * - R8
      - The first issue as planned takes six hours or more.
      - serious
@@ -301,7 +302,7 @@ and hand calculation.
        VGND, as its ``cc`` partner has its CI device.
      - Energy bench at ff, 125 C: the 1 us cycle gives NED 0.53 to 0.57 %
        and NSD 0.14 % on 1212 fJ per cycle, below the 4 ns figures
-       (2.36 %, 0.54 %).
+       (2.37 %, 0.54 %).
 
 Fault draw
 ----------

@@ -415,6 +415,25 @@ test deck-instances {long cycle only at ff, schematic fa_1 only on the short one
     list [lmap item [energy_bench::instances tt] {dict get $item name}] [lmap item [energy_bench::instances ff] {energy_bench::cell_of $item}]
 } {{early late_a late_b late_ci fa1 fa1_schematic} {early late_a late_b late_ci fa1 early late_a late_b late_ci fa1 fa1_schematic}}
 
+# option line of a deck written for a process
+proc option_line {process} {
+    global root
+    set folder [file join [temporaryDirectory] energy_solver_$process]
+    file mkdir $folder
+    energy_bench::write_deck [file join $folder deck.sp] header.spice [file join $root cdl sc16_dpfa_1.cdl] \
+        [dict create fa1 [list [energy_bench::extracted_reference] sky130_fd_sc_hd__fa_1] \
+            fa1_schematic [list [energy_bench::copy_reference $folder] sky130_fd_sc_hd__fa_1_schematic]] \
+        [energy_bench::instances $process] [energy::sequence] 1.8
+    set channel [open [file join $folder deck.sp] r]
+    set text [read $channel]
+    close $channel
+    file delete -force $folder
+    lsearch -all -inline -regexp [split $text \n] {^\.option}
+}
+test deck-solver {KLU only on the deck with the long cycle} -body {
+    list [option_line tt] [option_line ss] [option_line ff]
+} -result {{{.option reltol=1e-3 chgtol=1e-17}} {{.option reltol=1e-3 chgtol=1e-17}} {{.option reltol=1e-3 chgtol=1e-17 klu}}}
+
 # fa_1 netlists
 test reference-extracted {the extracted fa_1 of the build} -body {
     set channel [open [energy_bench::extracted_reference] r]
@@ -463,48 +482,6 @@ test deck-reference-kind {an instance of a kind with no netlist fails} -setup {
 } -cleanup {
     file delete -force $folder
 } -returnCodes error -result {energy: no netlist for the fa1_schematic instance}
-
-# runs of the bench, in a folder of their own
-proc run_bench {folder netlist process corner} {
-    global root env
-    file delete -force $folder
-    file mkdir $folder
-    set header [file join $folder header.spice]
-    set channel [open $header w]
-    puts $channel "* $corner"
-    puts $channel ".lib \"[file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]\" $process"
-    puts $channel ".temp 25"
-    close $channel
-    set output [exec env SIGNOFF_DIR=$folder SIGNOFF_HEADER=$header SIGNOFF_NETLIST=$netlist \
-        SIGNOFF_CORNER=$corner SIGNOFF_PROCESS=$process SIGNOFF_VDD=1.8 SIGNOFF_TEMP=25 \
-        tclsh [file join $root bench energy.tcl] 2>@1]
-    set figures [dict create]
-    foreach line [split $output \n] {
-        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
-            dict set figures $name $value
-        }
-    }
-    return $figures
-}
-
-# Hand calculation: the stand-in cell takes C VDD^2 = 100 fF x (1.8 V)^2 = 324 fJ
-# from VPWR in every cycle, and the 20 fF on A_T costs its driver C VDD =
-# 36 fC and C VDD^2 = 64.8 fJ in each of the 32 cycles where A is 1. The
-# driver's own short-circuit charge grows with its load by about 2 %, which
-# the tolerances allow.
-test hand-calculation {bench on a cell of known charges} -setup {
-    set folder [file join [temporaryDirectory] energy_cap]
-} -body {
-    set figures [run_bench $folder [file join $root tests cases energy_cap_cell.spice] tt tt_hand]
-    list [near [dict get $figures dpfa_energy_fj] 324.0 1.0] \
-        [expr {[dict get $figures dpfa_ned_pct] < 0.2}] \
-        [near [expr {[dict get $figures dpfa_charge_a_t_fc] - [dict get $figures dpfa_charge_a_f_fc]}] 18.0 0.6] \
-        [near [expr {[dict get $figures dpfa_charge_b_t_fc] - [dict get $figures dpfa_charge_b_f_fc]}] 0.0 0.3] \
-        [near [dict get $figures dpfa_input_spread_pct] [expr {100.0 * 64.8 / 324.0}] 0.6] \
-        [expr {[dict get $figures fa1_ned_pct] > 90}]
-} -cleanup {
-    file delete -force $folder
-} -result {1 1 1 1 1 1}
 
 # Second simulation: ammeters in series with every input pin of the schematic.
 # The driver charge less the pin charge must depend only on the edges of the

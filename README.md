@@ -33,7 +33,7 @@ Their Liberty and Verilog models are described in `doc/characterisation.md`.
 ## Commands
 
     make          # GDS, LEF, DRC reports, redrawn layouts and the capacitance table, under build/
-    make test     # the tcltest suites, the chain bench, then the sign-off run
+    make test     # build, the tcltest suites, the chain bench, then the sign-off run, each stage timed
     make captable # capacitance of every net of sc16_dpfa_1 beside its partner (doc/captable.md)
     make reference # fa_1, buf_2 and inv_2 of sky130_fd_sc_hd extracted by signoff extract, for the benches and tests
     make chain    # the evaluate-chain bench of sc16_dpdly_1 (doc/chain_bench.md), build/chain/
@@ -52,6 +52,17 @@ the sign-off also compares with the rebuilt ones. `make extract` writes the
 extracted netlists (`build/extracted/CELL.spice`) through `signoff extract`.
 CI runs `.ci/run`, which checks the tools, installs what is missing and calls
 `make test`.
+
+`make test` runs four stages one after the other (build, unit tests, benches,
+sign-off) and notes the wall time of each in `build/stages.txt`, which
+`.ci/run` prints at the end with the install time and the total. Every stage
+takes as many workers as `nproc` gives, which follows `taskset`: the build runs
+`make -j`, the characteriser one ngspice per core and corner, the unit-test
+driver one suite per core, each in its own `tclsh` with its output in
+`build/tests/`, and the chain bench one ngspice run per core. `JOBS`,
+`TEST_WORKERS`, `CHAIN_WORKERS` and the environment variable `CHAR_WORKERS`
+set fewer. Every ngspice run has one thread. `doc/ci.md` gives the split and
+the budget.
 
 ## Tools
 

@@ -19,7 +19,8 @@ only when it cannot measure. The figures are worked out by
 Each corner and chain length is one ngspice run in batch mode on one thread,
 in its own folder `FOLDER/CORNER_chainN` (for example `tt_025C_chain2`) with
 its deck, model header and log. The twelve runs are spread over WORKERS
-ngspice processes at a time (one by default), the longest chains first.
+ngspice processes at a time (one by default; `make chain` gives it one per
+core), the longest chains first.
 The bench writes `FOLDER/chain_table.md` with a table per corner and prints
 five figures per corner on stdout, `chain_CORNER_d_rise_ps`, `_d_fall_ps`,
 `_ts_ps`, `_tc_ps` and `_margin_ps`. On two workers the whole bench takes

@@ -88,7 +88,9 @@ every order and period.
 Each measured supply has an integrator in the deck, a current-controlled
 current source into 1 pF, whose voltage is sampled at the cycle boundaries.
 The time step is left to the truncation error (reltol 1e-3, chgtol 1e-17,
-steps up to 10 ns). We compared these settings with reltol 1e-5 and steps of at
+steps up to 10 ns). The deck with the long cycle (ff) is solved with KLU and
+the 4 ns decks with ngspice's default Sparse solver, for the reason given
+under Run time. We compared these settings with reltol 1e-5 and steps of at
 most 5 ps (4 ns cycle, tt) or 0.5 ns (long cycle, ff), on decks from the same
 writer that hold the early order and fa_1 only.
 
@@ -105,9 +107,95 @@ agrees with the integrator within 0.4 fJ per cycle at such short steps. At
 coarse steps `.meas integ` misses the simulator's own charge by several fJ per
 long cycle, as the last row shows, which is why the bench does not use it.
 
+## Run time
+
+The bench is one ngspice session per corner on one thread, so its run time is
+the transient itself. The deck at tt holds four sc16_dpfa_1 (66 transistors
+and 405 capacitors each), the extracted fa_1 (28 transistors, 86 capacitors),
+the schematic fa_1 (28 transistors) and 30 input drivers (60 transistors),
+which is 380 transistors and 2205 circuit equations. It has 64 voltage
+sources, 30 integrators, 76 saved vectors and 8258 `.meas` lines. The deck
+at ff adds the long cycle to the same circuit, which more than doubles the
+number of time points.
+
+`doc/study/energy_profile.tcl` writes the bench's deck for a corner, runs it
+in variants with ngspice's counters switched on (`.option acct`), all
+variants side by side with one thread each, and prints the counters and the
+largest change of a printed figure against the deck as it was before this
+study (`sparse`). The tables come from
+
+    tclsh doc/study/energy_profile.tcl build/profile/tt tt 25 sparse klu reversed reversed_klu chgtol16 nomeas
+    tclsh doc/study/energy_profile.tcl build/profile/ss ss 125 sparse klu nomeas
+    tclsh doc/study/energy_profile.tcl build/profile/ff ff 125 sparse klu step50
+
+with the deck writer of this change (the sparse variant is the deck of
+b128737), with six variants on six cores of this machine at once, so the
+times are good to about 10 %. Times are in seconds. The tt run did not yet
+print the elapsed time.
+
+At tt:
+
+| variant | analysis s | accepted | rejected | iterations | load s | factor s | solve s | trunc s | largest change from sparse |
+|---|---|---|---|---|---|---|---|---|---|
+| sparse | 213.5 | 16172 | 3770 | 67226 | 153.5 | 26.9 | 9.4 | 10.3 | 0 |
+| klu | 180.3 | 16170 | 3802 | 67334 | 133.6 | 16.1 | 4.6 | 9.9 | dpfa_input_spread_pct +0.686 % |
+| reversed | 218.6 | 16096 | 3773 | 67003 | 157.5 | 27.5 | 9.6 | 10.8 | dpfa_es_to_s_spread_ps -0.663 % |
+| reversed_klu | 185.1 | 16170 | 3802 | 67334 | 137.0 | 16.6 | 4.8 | 10.3 | dpfa_input_spread_pct +0.686 % |
+| chgtol16 | 160.3 | 11107 | 2745 | 48656 | 116.3 | 20.2 | 6.7 | 7.6 | dpfa_input_spread_pct +1.956 % |
+| nomeas | 210.6 | 16172 | 3770 | 67226 | 150.8 | 26.5 | 9.4 | 10.2 | n/a |
+
+At ss 125 C:
+
+| variant | elapsed s | analysis s | accepted | rejected | iterations | load s | factor s | solve s | trunc s | largest change from sparse |
+|---|---|---|---|---|---|---|---|---|---|---|
+| sparse | 200.1 | 190.4 | 15340 | 3238 | 61624 | 136.7 | 23.8 | 8.6 | 9.5 | 0 |
+| klu | 159.1 | 148.8 | 15248 | 3189 | 61177 | 108.2 | 14.4 | 4.1 | 8.2 | dpfa_ned_pct +0.502 % |
+| nomeas | 209.8 | 199.5 | 15340 | 3238 | 61624 | 143.7 | 24.6 | 8.5 | 9.9 | n/a |
+
+At ff 125 C, 65 cycles of 4 ns and 65 of 1 us:
+
+| variant | elapsed s | analysis s | accepted | rejected | iterations | load s | factor s | solve s | trunc s | largest change from sparse |
+|---|---|---|---|---|---|---|---|---|---|---|
+| sparse | 428.0 | 417.3 | 37959 | 6864 | 142432 | 297.2 | 54.5 | 19.2 | 21.1 | 0 |
+| klu | 368.2 | 356.1 | 37949 | 6808 | 142216 | 258.4 | 34.8 | 10.1 | 20.7 | dpfa_ned_pct +0.293 % |
+| step50 | 333.8 | 321.7 | 33089 | 6794 | 130912 | 234.1 | 31.7 | 9.2 | 18.0 | dpfa_es_to_s_spread_ps -0.693 % |
+
+Device evaluation (load) takes about 70 % of the run, the LU factorisation
+13 %, and the solve and the truncation-error check about 5 % each. About one
+time point in five is rejected and redone. The 8258 measurements are
+evaluated after the transient and cost nothing that shows. At ss the elapsed
+time less the analysis time is 9.7 s with them and 10.3 s without, most of
+it reading the models. Every instance of the deck prints a figure, so no
+part of it is idle.
+
+What can make the run shorter changes the steps, and every such change moves
+the spread figures, which are small differences of large energies. Listing
+the same circuit in reverse order (`reversed`) moves NED by 0.6 % and the ES
+to S spread by 0.7 % with the same solver, so the figures carry that much
+numerical noise from the step sequence alone. KLU took 15 to 22 % less
+analysis time in these runs, mostly in loading and factorising the matrix,
+and gives exactly the same figures whatever the order of the deck. At ff it
+moved no printed figure by more than 0.5 % (in the sign-off's deck NED went
+from 2.3596 to 2.3665 % and the input spread from 2.6314 to 2.6256 %), and
+the ff run is the longest of the sign-off, so the ff deck uses it. At tt it
+moved the input spread by 0.69 % and at ss NED by 0.50 %, so those decks
+stay on Sparse. A looser charge
+tolerance (`chgtol16`, chgtol 1e-16) takes a third fewer time points and
+moves the input spread by 2 %, and a largest step of 50 ns in the long cycle
+(`step50`) saves 8 % of the iterations at ff and moves the ES to S spread
+by 0.7 %. Neither was taken.
+
+In `signoff sim signoff/sc16.toml energy --corner ff_125C_1v80` the ff run
+took 285 s with KLU against 492 s before the change, each beside other jobs
+on this machine, with the printed figures as in the ff profile. The figures
+of single data orders in `energy_table.md`, which are not printed, moved by
+up to 1.3 % (the input energy spread of late A, 4.656 to 4.594 fJ).
+
 ## Checks of the bench
 
-Two comparisons check the measurement path. Both run in `tests/energy.test`.
+Two comparisons check the measurement path. The hand calculations run in
+`tests/energy_hand.test` and the second simulation in `tests/energy.test`,
+so that the unit-test driver runs them side by side.
 
 The hand calculation runs the bench on `tests/cases/energy_cap_cell.spice`, a
 stand-in for the cell in which VPWR charges 100 fF while EC is high and the
@@ -124,7 +212,10 @@ average and an input spread of 20 % of the cell energy. At tt the bench gives:
 | `dpfa_input_spread_pct` | 20.0 | 20.4 |
 
 The last two are about 2 % high because a driver's own short-circuit charge
-grows with its load. The test allows 0.6 fC and 0.6 %.
+grows with its load. The test allows 0.6 fC and 0.6 %. A second case runs the
+same stand-in at ff, where the deck holds the long cycle and is solved with
+KLU, and requires 324 fJ within 1 fJ in both periods and the same input
+spread. HANDLONG
 
 The second simulation, `tests/cases/energy_pin_charge.tcl NETLIST FOLDER`,
 puts a zero-volt source in series with every input pin (early order, tt) and
@@ -160,14 +251,17 @@ ideal sources, and both put the slowest carry plus sum at 0 0 1 and 1 1 0.
 
 The extracted rows come from `signoff sim signoff/sc16.toml energy` on the
 landed V3t layout with fa_1 from its extraction, and the whole sign-off run in
-CI of commit 15ee776 printed the same figures. The schematic rows of
+CI of commit 15ee776 printed the same figures. The ff column was renewed by
+`signoff sim signoff/sc16.toml energy --corner ff_125C_1v80` after the ff
+deck moved to KLU, which changed NED from 2.36 to 2.37 % and NSD from 0.537
+to 0.538 % and no other figure at the precision shown. The schematic rows of
 `sc16_dpfa_1` below come from `signoff sim signoff/sc16.toml energy
 --schematic`, run before fa_1 was extracted.
 
 | figure | tt 25 C | ss 125 C | ff 125 C | limit |
 |---|---|---|---|---|
-| `dpfa_ned_pct` | 2.43 | 2.60 | 2.36 | 3 |
-| `dpfa_nsd_pct` | 0.557 | 0.624 | 0.537 | 1 |
+| `dpfa_ned_pct` | 2.43 | 2.60 | 2.37 | 3 |
+| `dpfa_nsd_pct` | 0.557 | 0.624 | 0.538 | 1 |
 | `fa1_ned_pct` | 101.9 | 101.8 | 101.5 | |
 | `fa1_nsd_pct` | 76.8 | 76.8 | 76.6 | |
 | `dpfa_ned_over_fa1` | 0.024 | 0.026 | 0.023 | 1 |
@@ -206,5 +300,6 @@ fa_1 draws 38.0 fJ per 1 us cycle at ff.
 
 On the extraction ngspice took 101, 108 and 211 s at tt, ss and ff in
 `signoff sim` of the bench alone, beside other jobs on this machine. The
+Run time section has the newer times. The
 schematic is the same network, so every figure above the schematic's comes
 from the layout (`doc/sc16_dpfa_1.md`).

@@ -124,13 +124,15 @@ cell through all 64 ordered input transitions at every corner, in four data
 orders, with identical inverters on every input rail, beside
 `sky130_fd_sc_hd__fa_1` extracted by the same command. The figures below are
 from `signoff sim signoff/sc16.toml energy` on this layout, equal to those of
-the whole sign-off run in CI of commit 15ee776. The rows `dpfa_ned`,
+the whole sign-off run in CI of commit 15ee776, and the ff column from the
+same command after the ff deck moved to the KLU solver
+(`doc/energy_bench.md`, Run time). The rows `dpfa_ned`,
 `dpfa_nsd`, `dpfa_ned_vs_fa1` and `dpfa_nsd_vs_fa1` hold, and
 `dpfa_input_spread` misses.
 
 | figure | tt 25 C | ss 125 C | ff 125 C | limit |
 |---|---|---|---|---|
-| NED %, worst order | 2.43 | 2.60 | 2.36 | 3 |
+| NED %, worst order | 2.43 | 2.60 | 2.37 | 3 |
 | NSD %, worst order | 0.56 | 0.62 | 0.54 | 1 |
 | NED over fa_1 | 0.024 | 0.026 | 0.023 | 1 |
 | NSD over fa_1 | 0.007 | 0.008 | 0.007 | 1 |
@@ -138,7 +140,7 @@ the whole sign-off run in CI of commit 15ee776. The rows `dpfa_ned`,
 | mean energy fJ, sc16_dpfa_1 | 273.4 | 283.4 | 284.0 | |
 | mean energy fJ, fa_1 extracted | 33.5 | 34.3 | 35.2 | |
 | mean energy fJ, fa_1 schematic | 25.9 | 26.3 | 27.4 | |
-| EC to CO spread ps, early order | 17.7 | 26.4 | 16.9 | |
+| EC to CO spread ps, early order | 17.7 | 26.4 | 17.0 | |
 | ES to S spread ps, early order | 8.7 | 15.5 | 8.0 | |
 
 Both netlists of fa_1 draw far less than our cell, 8.2 times less at tt for
