@@ -74,8 +74,9 @@ captable: extract
 # Liberty of every cell at each corner, from the extracted netlists
 lib: $(LIB)
 
+CHAR_WORKERS ?= $(JOBS)
 $(BUILD)/lib/sc16__%.lib: $(EXTRACTED) $(CHAR) $(CELLS:%=lef/%.lef)
-	tclsh char/char.tcl $* $@ $(CELLS)
+	CHAR_WORKERS=$(CHAR_WORKERS) tclsh char/char.tcl $* $@ $(CELLS)
 
 # Verilog models, their delays from the typical Liberty
 verilog: $(VERILOG)

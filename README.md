@@ -59,9 +59,9 @@ sign-off) and notes the wall time of each in `build/stages.txt`, which
 takes as many workers as `nproc` gives, which follows `taskset`: the build runs
 `make -j`, the characteriser one ngspice per core and corner, the unit-test
 driver one suite per core, each in its own `tclsh` with its output in
-`build/tests/`, and the chain bench one ngspice run per core. `JOBS`,
-`TEST_WORKERS`, `CHAIN_WORKERS` and the environment variable `CHAR_WORKERS`
-set fewer. Every ngspice run has one thread. `doc/ci.md` gives the split and
+`build/tests/`, and the chain bench one ngspice run per core. `JOBS` sets
+fewer for all of them, and `CHAR_WORKERS`, `TEST_WORKERS` and
+`CHAIN_WORKERS` for one. Every ngspice run has one thread. `doc/ci.md` gives the split and
 the budget.
 
 ## Tools
