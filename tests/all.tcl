@@ -1,10 +1,8 @@
 # tcltest driver: every suite of tests/ in a tclsh of its own, several at a time
-#
-#   tclsh tests/all.tcl ?-workers N? ?-out FOLDER? ?-dir SUITES? ?tcltest options?
-#
-# Known misses run again on their own and are printed, but do not gate.
 
 namespace eval suites {
+    # the suites that simulate, longest first, so that the workers finish together
+    variable slow {char energy_hand chain captable energy hold magic_load}
     variable running 0
     variable queue {}
     variable results [dict create]
@@ -143,6 +141,7 @@ proc suites::main {arguments} {
     variable queue
     variable results
     variable workers
+    variable slow
     set settings [options $arguments]
     set workers [dict get $settings workers]
     set out [dict get $settings out]
@@ -156,7 +155,12 @@ proc suites::main {arguments} {
     set main [jobs main $files $out [dict get $settings rest]]
     set miss [jobs miss $files $out [dict get $settings rest]]
 
-    set queue [concat $main $miss]
+    set queue {}
+    foreach job [concat $main $miss] {
+        set rank [lsearch -exact $slow [dict get $job name]]
+        lappend queue [list [expr {$rank < 0 || [dict get $job pass] eq "miss" ? [llength $slow] : $rank}] $job]
+    }
+    set queue [lmap item [lsort -integer -index 0 $queue] {lindex $item 1}]
     set count [llength $queue]
     set started [clock seconds]
     set ::suites::done 0
@@ -170,6 +174,7 @@ proc suites::main {arguments} {
     }
     puts "tests: [join $times {, }]"
 
+    # Known misses run again on their own and are printed, but do not gate.
     puts "\nKnown misses (listed in signoff/pending, not gating):"
     set broken {}
     foreach problem [report $miss] {

@@ -1,12 +1,5 @@
 #!/usr/bin/env tclsh
 # Run time of the energy bench deck under other solvers and step control
-#
-#   tclsh doc/study/energy_profile.tcl FOLDER PROCESS TEMPERATURE VARIANT...
-#
-# Variants: sparse, klu, chgtol16, step50, reversed, reversed_klu, nomeas.
-# Each runs in its own folder, all at once, one ngspice thread each. Figures
-# are compared with the sparse variant, which is the deck as it was before
-# the long cycle moved to KLU.
 
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 source [file join $root bench energy.tcl]
@@ -135,6 +128,9 @@ proc profile::figures {log process} {
     energy_bench::printed $evaluated
 }
 
+# All variants at once, one ngspice thread each. Figures are compared with
+# the sparse variant, which is the deck as it was before the long cycle moved
+# to KLU.
 proc profile::main {folder process temperature variants} {
     set lines [base_deck [file join $folder base] $process $temperature]
     set pipes {}
@@ -190,6 +186,7 @@ proc profile::main {folder process temperature variants} {
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     if {[llength $argv] < 4} {
         puts stderr "usage: energy_profile.tcl FOLDER PROCESS TEMPERATURE VARIANT..."
+        puts stderr "variants: sparse klu chgtol16 step50 reversed reversed_klu nomeas"
         exit 2
     }
     profile::main [file normalize [lindex $argv 0]] [lindex $argv 1] [lindex $argv 2] [lrange $argv 3 end]
