@@ -24,14 +24,42 @@ printed and does not gate. The driver prints the time of each suite.
 Wall times in seconds, each on a fresh clone with an empty HOME. Runs on two
 cores used `taskset -c 0,1`.
 
-SPLIT
+| run | cores | install | build | unit | benches | signoff | total |
+|---|---|---|---|---|---|---|---|
+| before, b128737, beside the profile runs on the other six cores | 2 | | 782 | 295 | 334 | 1387 | 2798 |
+| before, b128737, the same stages | 2 | | 807 | 308 | 356 | 1226 | 2697 |
+| after, 12e3b78, `.ci/run` | 2 | 0 | 780 | 371 | 338 | 1062 | 2551 |
+| before, b128737, alone on the machine | 8 | | 375 | 313 | 353 | 1097 | 2138 |
+| after, 12e3b78, `.ci/run`, alone on the machine | 8 | 1 | 337 | 166 | 106 | 821 | 1431 |
+
+The runs of b128737 had no stage timer, so its stages were run by hand
+(`make all`, `make unit`, `make chain` and `make signoff`, one after the
+other, which is the work of its `make test`). The second pair of two-core
+runs went side by side, one on cores 0 and 1 and the other on cores 2 and 3,
+so each had a busy neighbour. On two cores the run went from 44.9 to 42.5
+minutes and on eight from 35.6 to 23.9 minutes.
+
+On two cores the unit stage of 12e3b78 was slower than before (371 against
+308 s), because its driver started the suites in the order of their names,
+so the characteriser's suite, which runs one ngspice per core itself, ran
+last and beside the others, and because the new hand calculation at ff adds
+about 100 s of simulation. The driver now starts the suites that simulate
+first, the longest first. `make unit` under `taskset -c 4,5` on commit
+939646b, beside the two runs above, took 294 s, so the two-core run is
+about 2475 s with that order.
+
+On eight cores the unit stage is now as long as its longest suite
+(`energy_hand`, 166 s, the two hand calculations of the energy bench), and
+the chain bench as long as its longest chain. Inside the sign-off the spec
+check went from 458 to 336 s and the faults from 636 to 483 s, because the
+energy bench at ff 125 C, the longest job of both, now runs on KLU.
 
 ## Where the time goes
 
 On two cores the sign-off takes about half of the run. Inside it the energy
 bench is the longest single job: about 200 s at tt and at ss 125 C and, with
-the long cycle, 490 s at ff 125 C on Sparse and 285 s on KLU
-(`doc/energy_bench.md`, Run time). The extra-met1 fault runs the same bench
+the long cycle, 492 s at ff 125 C on Sparse and 285 s on KLU in two runs of
+`signoff sim` beside other jobs (`doc/energy_bench.md`, Run time). The extra-met1 fault runs the same bench
 again at every corner. The characterisation of sc16_dpfa_1 takes about 240 s
 a corner on two workers, nearly all of the build stage.
 
@@ -40,4 +68,20 @@ a corner on two workers, nearly all of the build stage.
 CI must end within 60 minutes on two cores. The share planned for the work
 still to come, from the present costs of like parts:
 
-BUDGET
+| part | minutes on two cores | from |
+|---|---|---|
+| the library as it stands (three cells, benches, four faults) | 41 | the run of 12e3b78 above, with the unit stage of 939646b |
+| sc16_dpand2_1 and sc16_inv_2: characterisation, energy, hold and evaluation benches, their checks | 6 | about half of the adder's characterisation and a quarter of its energy bench |
+| routing probe, the 4x4 block flow, its routed check and the Icarus test | 6 | a small OpenROAD block takes 1 to 3 minutes; DRC and LVS of the block |
+| block timing bench at tt and ss 125 C and the shorted-stage fault | 12 | 6 CPU-minutes a corner (the plan's budget), twice for the fault |
+| step 6 cells and the second block | 8 | five small cells and one precharge cell like sc16_dpand2_1 |
+| total | 73 | |
+
+On two cores with a busy neighbour this plan ends about 13 minutes past the
+60. On two quiet cores, where earlier runs of the present library took 28.6
+to 30.1 minutes before this change, it ends at about 60. So the plan does
+not fit yet. The largest single item left is the block timing bench with
+its fault. Where the budget is short, the places to look are the fault
+runs, which repeat the energy bench at all three corners for the extra-met1
+fault, and the 5 x 5 characterisation of the adder, which is most of the
+build.

@@ -215,7 +215,9 @@ The last two are about 2 % high because a driver's own short-circuit charge
 grows with its load. The test allows 0.6 fC and 0.6 %. A second case runs the
 same stand-in at ff, where the deck holds the long cycle and is solved with
 KLU, and requires 324 fJ within 1 fJ in both periods and the same input
-spread. HANDLONG
+spread. Run once by hand at ff with `tclsh bench/energy.tcl` on the stand-in,
+the bench gave 324.000 fJ in every data order of both periods, NED 0.00 %
+and an input spread of 20.25 % (65.6 fJ in both periods).
 
 The second simulation, `tests/cases/energy_pin_charge.tcl NETLIST FOLDER`,
 puts a zero-volt source in series with every input pin (early order, tt) and
