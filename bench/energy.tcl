@@ -19,9 +19,10 @@ namespace eval energy_bench {
     # the quiet half microseconds of the long cycle.
     variable largest_step 10.0
 
-    # KLU only on decks that hold the long cycle, where it saves a quarter of
-    # the run and moved no figure by more than 0.5 %. On the 4 ns decks it
-    # moved NED and the input spread by up to 0.7 % (doc/energy_bench.md).
+    # KLU only on decks that hold the long cycle, where it took 15 % less
+    # analysis time and moved no printed figure by more than 0.5 %. On the
+    # 4 ns decks it moved NED and the input spread by up to 0.7 %
+    # (doc/energy_bench.md).
     variable long_solver klu
 }
 
