@@ -31,13 +31,16 @@ cores used `taskset -c 0,1`.
 | after, 12e3b78, `.ci/run` | 2 | 0 | 780 | 371 | 338 | 1062 | 2551 |
 | before, b128737, alone on the machine | 8 | | 375 | 313 | 353 | 1097 | 2138 |
 | after, 12e3b78, `.ci/run`, alone on the machine | 8 | 1 | 337 | 166 | 106 | 821 | 1431 |
+| after, df63527, `.ci/run`, alone on the machine | 8 | 1 | 290 | 160 | 91 | 682 | 1224 |
 
 The runs of b128737 had no stage timer, so its stages were run by hand
 (`make all`, `make unit`, `make chain` and `make signoff`, one after the
 other, which is the work of its `make test`). The second pair of two-core
 runs went side by side, one on cores 0 and 1 and the other on cores 2 and 3,
 so each had a busy neighbour. On two cores the run went from 44.9 to 42.5
-minutes and on eight from 35.6 to 23.9 minutes.
+minutes and on eight from 35.6 to 23.9 minutes, and to 20.4 minutes in the
+run of df63527, which starts the simulating unit suites first (its spec
+check took 290 s and its faults 390 s).
 
 On two cores the unit stage of 12e3b78 was slower than before (371 against
 308 s), because its driver started the suites in the order of their names,
