@@ -207,6 +207,15 @@ proc energy_bench::copy_reference {folder} {
     return $path
 }
 
+# fa_1 netlists of the deck by kind: the build's extraction and the kit's
+# schematic copied into the folder
+proc energy_bench::references {folder} {
+    variable reference
+    dict create \
+        fa1 [list [extracted_reference] $reference] \
+        fa1_schematic [list [copy_reference $folder] ${reference}_schematic]
+}
+
 # Deck of one corner. References map each kind of reference instance to
 # its netlist and subcircuit. With pins, a zero-volt ammeter sits between
 # each driver and its input pin, and the pin charge is measured as well.
@@ -438,9 +447,7 @@ proc energy_bench::main {} {
     set sequence [energy::sequence]
     energy::check_sequence $sequence
     set instances [instances $env(SIGNOFF_PROCESS)]
-    set references [dict create \
-        fa1 [list [extracted_reference] $reference] \
-        fa1_schematic [list [copy_reference $folder] ${reference}_schematic]]
+    set references [references $folder]
     write_deck [file join $folder energy.sp] [file normalize $env(SIGNOFF_HEADER)] \
         [file normalize $env(SIGNOFF_NETLIST)] $references $instances $sequence $vdd
 

@@ -421,9 +421,7 @@ proc option_line {process} {
     set folder [file join [temporaryDirectory] energy_solver_$process]
     file mkdir $folder
     energy_bench::write_deck [file join $folder deck.sp] header.spice [file join $root cdl sc16_dpfa_1.cdl] \
-        [dict create fa1 [list [energy_bench::extracted_reference] sky130_fd_sc_hd__fa_1] \
-            fa1_schematic [list [energy_bench::copy_reference $folder] sky130_fd_sc_hd__fa_1_schematic]] \
-        [energy_bench::instances $process] [energy::sequence] 1.8
+        [energy_bench::references $folder] [energy_bench::instances $process] [energy::sequence] 1.8
     set channel [open [file join $folder deck.sp] r]
     set text [read $channel]
     close $channel

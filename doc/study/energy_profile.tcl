@@ -19,18 +19,16 @@ namespace eval profile {
     }
 }
 
-# the bench's own deck for a process, as the sign-off gets it
+# The bench's own deck for a process. The models come in by .lib, where the
+# sign-off writes its own header.
 proc profile::base_deck {folder process temperature} {
     global root
     file mkdir $folder
     set header [file join $folder header.spice]
     energy::write_header $header $process $temperature
-    set references [dict create \
-        fa1 [list [energy_bench::extracted_reference] sky130_fd_sc_hd__fa_1] \
-        fa1_schematic [list [energy_bench::copy_reference $folder] sky130_fd_sc_hd__fa_1_schematic]]
     set path [file join $folder energy.sp]
     energy_bench::write_deck $path $header [file join $root build extracted sc16_dpfa_1.spice] \
-        $references [energy_bench::instances $process] [energy::sequence] 1.8
+        [energy_bench::references $folder] [energy_bench::instances $process] [energy::sequence] 1.8
     set channel [open $path r]
     set text [read $channel]
     close $channel
