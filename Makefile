@@ -1,8 +1,8 @@
 # sc16 build
 
-CELLS      := sc16_dpfa_1 sc16_tap_1 sc16_dpdly_1
-DRAWN      := sc16_dpfa_1 sc16_dpdly_1
-KIT_CELLS  := sky130_fd_sc_hd__fa_1 sky130_fd_sc_hd__buf_2 sky130_fd_sc_hd__inv_2
+CELLS      := sc16_dpfa_1 sc16_tap_1 sc16_dpdly_1 sc16_dpand2_1 sc16_inv_2
+DRAWN      := sc16_dpfa_1 sc16_dpdly_1 sc16_dpand2_1 sc16_inv_2
+KIT_CELLS  := sky130_fd_sc_hd__fa_1 sky130_fd_sc_hd__buf_2 sky130_fd_sc_hd__inv_2 sky130_fd_sc_hd__and2_1
 CORNERS    := tt_025C_1v80 ss_125C_1v80 ff_125C_1v80
 MODEL_CORNER := tt_025C_1v80
 PDK        ?= sky130A
@@ -23,6 +23,7 @@ REFERENCE := $(KIT_CELLS:%=$(BUILD)/extracted/%.spice)
 EXTRACTED := $(CELLS:%=$(BUILD)/extracted/%.spice)
 LIB := $(CORNERS:%=$(BUILD)/lib/sc16__%.lib)
 VERILOG := $(CELLS:%=$(BUILD)/verilog/%.v)
+NETWORKS   := mag/draw/adder.tcl
 CHAR := char/char.tcl char/cell.tcl char/spice.tcl char/liberty.tcl $(CELLS:%=char/cells/%.tcl)
 
 export PDK_ROOT
@@ -44,7 +45,7 @@ lef: $(LEF)
 mag: $(MAG)
 
 # generated layouts are redrawn under build/ and compared with the committed ones
-$(BUILD)/mag/%.mag: mag/draw/%.tcl tech/magic/draw_cell.tcl tech/magic/draw.tcl tech/magic/place.tcl tech/magic/dpfa.tcl
+$(BUILD)/mag/%.mag: mag/draw/%.tcl $(NETWORKS) tech/magic/draw_cell.tcl tech/magic/draw.tcl tech/magic/place.tcl tech/magic/dualrail.tcl
 	@mkdir -p $(BUILD)/mag
 	cd mag && CELL=$* OUT=../$(BUILD)/mag $(MAGIC) ../tech/magic/draw_cell.tcl </dev/null >../$(BUILD)/mag/$*.log 2>&1 \
 	  || { tail -20 ../$(BUILD)/mag/$*.log; echo "magic failed on draw/$*.tcl"; exit 1; }
@@ -67,9 +68,13 @@ reference: $(REFERENCE)
 $(BUILD)/extracted/sky130_fd_sc_hd__%.spice:
 	signoff extract $(CONFIG) sky130_fd_sc_hd__$*
 
-# net capacitance of sc16_dpfa_1 beside its partner nets
-captable: extract
-	tclsh bench/captable.tcl $(BUILD)/extracted/sc16_dpfa_1.spice bench/partners/sc16_dpfa_1.tcl $(BUILD)/captable/sc16_dpfa_1.md
+# net capacitance of the dual-rail cells beside their partner nets
+PARTNERED := sc16_dpfa_1 sc16_dpand2_1
+CAPTABLE := $(PARTNERED:%=$(BUILD)/captable/%.md)
+captable: $(CAPTABLE)
+
+$(BUILD)/captable/%.md: $(BUILD)/extracted/%.spice bench/partners/%.tcl bench/captable.tcl
+	tclsh bench/captable.tcl $< bench/partners/$*.tcl $@
 
 # Liberty of every cell at each corner, from the extracted netlists
 lib: $(LIB)
@@ -94,7 +99,7 @@ datasheet: reference
 # copy rebuilt abstracts, models and the capacitance table over the committed ones
 views: lef captable lib verilog
 	cp $(LEF) lef/
-	cp $(BUILD)/captable/sc16_dpfa_1.md doc/sc16_dpfa_1_captable.md
+	for cell in $(PARTNERED); do cp $(BUILD)/captable/$$cell.md doc/$${cell}_captable.md; done
 	mkdir -p lib verilog
 	cp $(LIB) lib/
 	cp $(VERILOG) verilog/

@@ -1,4 +1,4 @@
-# Cell descriptions the adder generator must refuse
+# Cell descriptions the dual-rail generator must draw or refuse
 
 package require tcltest 2
 namespace import ::tcltest::*
@@ -7,8 +7,9 @@ configure {*}$argv
 set root [file normalize [file join [file dirname [info script]] ..]]
 
 # Draw a cell of the given description in a scratch copy of mag/, whose
-# tech/ is the project's; returns what the draw printed on failure
-proc draw_description {name body} {
+# tech/ is the project's; returns what the draw printed on failure. The
+# adder's network is sourced first unless the body brings its own.
+proc draw_description {name body {network adder}} {
     global env root
     set folder [file join [temporaryDirectory] draw_[pid]_$name]
     file delete -force $folder
@@ -16,7 +17,10 @@ proc draw_description {name body} {
     file link -symbolic [file join $folder tech] [file join $root tech]
     set channel [open [file join $folder mag draw $name.tcl] w]
     puts $channel $body
-    puts $channel "source ../tech/magic/dpfa.tcl"
+    if {$network eq "adder"} {
+        puts $channel "source [file join $root mag draw adder.tcl]"
+    }
+    puts $channel "source ../tech/magic/dualrail.tcl"
     close $channel
 
     set rc [file join $env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
@@ -81,5 +85,37 @@ test draw-join-no-output {a join from a net that is no output rail is refused} -
 test draw-no-ties {a description that sets no ties is refused} -body {
     draw_description no_ties "set cell no_ties\n$adder_pins\nset joins {}"
 } -result {draw_cell: no_ties: the draw script sets no ties}
+
+# a committed draw script renamed, without its last line
+proc own_description {cell name {map {}}} {
+    global root
+    set channel [open [file join $root mag draw $cell.tcl] r]
+    set text [read $channel]
+    close $channel
+    set text [string map [list "set cell $cell" "set cell $name" "source ../tech/magic/dualrail.tcl" ""] $text]
+    string map $map $text
+}
+
+test draw-and {the AND's own description draws} -body {
+    draw_description and_copy [own_description sc16_dpand2_1 and_copy] own
+} -result drawn
+
+test draw-inverter {the inverter's own description draws} -body {
+    draw_description inverter_copy [own_description sc16_inv_2 inverter_copy] own
+} -result drawn
+
+test draw-right-shape {a right half with other places than the left is refused} -body {
+    draw_description lopsided [own_description sc16_dpand2_1 lopsided \
+        {"{n0 1.44 VPWR 1.92}" "{n0 1.44 VPWR 1.96}"}] own
+} -result {draw_cell: lopsided: the right half of block and differs from the left in its devices or places}
+
+test draw-right-device {a right half with one device fewer is refused} -body {
+    draw_description short_half [own_description sc16_dpand2_1 short_half \
+        {"{d m0 c} {g A_F} {d dx_t c} {g A_T} {d m0 c} {g VGND} {d VGND c}" "{d m0 c} {g A_F} {d dx_t c} {g A_T} {d m0 c}"}] own
+} -result {draw_cell: short_half: the right half of block and differs from the left in its devices or places}
+
+test draw-bridge-missing {a bridge of a net with no nfet contact is refused} -body {
+    draw_description no_bridge [own_description sc16_dpand2_1 no_bridge {"bridges {xfoot}" "bridges {nonet}"}] own
+} -result {draw_cell: no_bridge: bridge nonet has no nfet contact on both halves}
 
 cleanupTests

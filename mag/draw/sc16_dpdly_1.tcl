@@ -9,4 +9,5 @@ set pins {EC E  S_F Z}
 set ties {A_T VPWR  A_F VGND  B_T VPWR  B_F VGND  CI_T VGND  CI_F VPWR}
 set joins {ES CO_T}
 
-source ../tech/magic/dpfa.tcl
+source draw/adder.tcl
+source ../tech/magic/dualrail.tcl

@@ -8,4 +8,5 @@ set pins {
 set ties {}
 set joins {}
 
-source ../tech/magic/dpfa.tcl
+source draw/adder.tcl
+source ../tech/magic/dualrail.tcl

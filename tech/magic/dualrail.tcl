@@ -47,20 +47,6 @@ array set track_y {N1 0.755 N2 1.095 P 4.86}
 set link_low 1.53
 set link_high 4.44
 
-# li1 lines of the inputs, on the pin grid; EC and ES share the top level,
-# EC over the carry block and ES over the sum block
-array set input_level {
-    B_T 1.87  B_F 2.21  A_T 2.55  A_F 2.89  CI_T 3.23  CI_F 3.57  EC 3.91  ES 3.91
-}
-set data_inputs {A_T A_F B_T B_F CI_T CI_F}
-
-# The B and CI rails swap levels between the blocks, so that each rail of
-# a pair lies next to both rails of its neighbouring pair for the same
-# length and the input energy does not depend on which of them rise
-# together. The first rail of a pair jumps over the second on met1, the
-# second steps on li1.
-set twisted {{B_T B_F} {CI_T CI_F}}
-
 proc partner_of {net} {
     global twisted
     foreach pair $twisted {
@@ -82,63 +68,11 @@ proc level_at {net x} {
     return $input_level($net)
 }
 
-# The sum block. Its feet share the VGND region on the axis. The partners
-# sp0 and sp1 cross the axis on N2 and N1, each reaching its pfets by a
-# link from its nfet contacts, and sfoot crosses on P. A node on P reaches
-# its pfet by a drop from the track, and a node on N2 by a riser anywhere
-# along it. The precharge pfets of sc1 and ds_t share the keeper's island.
-set blocks {}
-lappend blocks {
-    name sum
-    half 6.18
-    nfet {
-        {0.65 scnmos {{d VGND c} {g ES} {d sfoot c} {g CI_T} {d sc1 c} {g B_T} {d sp0 c} {g A_T}
-                      {d ds_t c} {g A_F} {d sp1 c} {g B_F} {d sc1 c}}}
-    }
-    gaps {}
-    pfet {
-        {scpmos 0.42 0.15 ES {sp0 1.44 VPWR 1.92 sp1 2.40}}
-    }
-    tracks {sfoot P sp0 N1 sp1 N2 sc1 P ds_t N1}
-    dummies {}
-    extend {sp0 1.635}
-    group {node ds_t out S_T signal ES supply 3.39 before sc1 pin_y 0.85}
-}
-
-# The carry block. The partners cm and dm cross the axis on N2 and N1, and
-# cfoot on P. The second island joins cc1 and dc0 from its two ends, and the
-# gate tied to VGND is the off device of dc0. cc1 runs on P with a link from
-# each nfet contact, so dc0 carries a link at each of its contacts too, one
-# of them ending under the pfet row, to match it.
-lappend blocks {
-    name carry
-    half 8.08
-    nfet {
-        {0.65 scnmos {{d VGND c} {g EC} {d cfoot c} {g CI_T} {d cc1 c} {g B_F} {d cm c} {g A_T}
-                      {d dco_t c} {g A_F} {d dm c} {g B_T} {d dc0 c} {g VGND} {d VGND c}}}
-        {0.65 scnmos {{d cc1 c} {g B_T} {d cx1 c} {g A_T} {d dco_t c} {g A_F} {d cx1 c} {g B_F} {d dc0 c}}}
-    }
-    gaps {0.27}
-    pfet {
-        {scpmos 0.42 0.15 EC {cm 1.44 VPWR 1.92 dm 2.40}}
-        {scpmos 0.42 0.15 EC {dc0 2.97 VPWR 3.40 cc1 3.83}}
-    }
-    tracks {cfoot P cm N1 dm N2 cc1 P dco_t N1 dc0 N2 cx1 P}
-    dummies {dc0 5.775}
-    extend {cm 1.635}
-    group {node dco_t out CO_T signal EC supply 5.29 before cx1 pin_y 1.19}
-}
-
 # the false-rail name of every net on the right half
 proc mirror_name {name} {
-    array set swap {
-        A_T A_F A_F A_T B_T B_F B_F B_T CI_T CI_F CI_F CI_T
-        CO_T CO_F CO_F CO_T S_T S_F S_F S_T
-        dco_t dco_f dco_f dco_t ds_t ds_f ds_f ds_t
-        cx1 cx0 cx0 cx1 cc1 cc0 cc0 cc1 sc1 sc0 sc0 sc1 dc0 dc1 dc1 dc0
-    }
-    if {[info exists swap($name)]} {
-        return $swap($name)
+    global mirror
+    if {[dict exists $mirror $name]} {
+        return [dict get $mirror $name]
     }
     return $name
 }
@@ -150,12 +84,23 @@ foreach block $blocks {
 }
 set sites [expr {round($cell_width / 0.46)}]
 
-# the twist lies in the carry block's left group, between the output
-# column and the node's riser, where no met1 crosses the channel
-set carry [lindex $blocks 1]
-set carry_axis [expr {2.0 * [dict get [lindex $blocks 0] half] + [dict get $carry half]}]
-set supply [dict get $carry group supply]
-set twist_x [expr {$carry_axis - (($supply + 2.51) + ($supply + 0.89)) / 2.0}]
+# the twist lies in the left group of one block, between the output
+# column and the node's riser, where no met1 crosses the channel, or on
+# the block's axis where the draw script asks for it
+set twist_x $cell_width
+if {[llength $twisted] > 0} {
+    set twist_axis 0.0
+    foreach block [lrange $blocks 0 [expr {$twist_block - 1}]] {
+        set twist_axis [expr {$twist_axis + 2.0 * [dict get $block half]}]
+    }
+    set twister [lindex $blocks $twist_block]
+    set twist_axis [expr {$twist_axis + [dict get $twister half]}]
+    set supply [dict get $twister group supply]
+    set twist_x [expr {$twist_axis - (($supply + 2.51) + ($supply + 0.89)) / 2.0}]
+    if {[info exists twist_place] && $twist_place eq "axis"} {
+        set twist_x $twist_axis
+    }
+}
 if {abs($sites * 0.46 - $cell_width) > 1e-6} {
     error "the blocks are not a whole number of sites wide"
 }
@@ -229,8 +174,15 @@ proc explicit_island {row device width length signal layout {bare {}}} {
 proc block_islands {block} {
     set islands [nfet_islands $block]
     foreach spec [dict get $block pfet] {
-        lassign $spec device width length signal layout
-        lappend islands [explicit_island p $device $width $length $signal $layout]
+        lassign $spec device width length signal layout bottom
+        set island [explicit_island p $device $width $length $signal $layout]
+        if {$bottom ne ""} {
+            lappend island $bottom
+        }
+        lappend islands $island
+    }
+    if {![dict exists $block group]} {
+        return $islands
     }
     set group [dict get $block group]
     set node [dict get $group node]
@@ -272,9 +224,15 @@ proc contact_top {net top} {
     return $top
 }
 
-# x of a distance from the axis on the left half
+# x of a distance from the axis on the half being drawn
+set side -1
 proc at {d} {
-    expr {$draw::axis - $d}
+    expr {$draw::axis + $::side * $d}
+}
+
+# box between two x in either order
+proc span_rect {layer xa y1 xb y2} {
+    draw::rect $layer [expr {min($xa, $xb)}] $y1 [expr {max($xa, $xb)}] $y2
 }
 
 # diffusion, devices and contacts of one island
@@ -289,11 +247,11 @@ proc draw_island {island} {
 
     set low [lindex [lindex $contacts 0] 3]
     set high [lindex [lindex $contacts end] 4]
-    draw::rect $diffusion [at $high] $bottom [at $low] $top
+    span_rect $diffusion [at $high] $bottom [at $low] $top
     foreach gate $gates {
         lassign $gate signal d gate_length
         set half [expr {$gate_length / 2.0}]
-        draw::rect $device [at [expr {$d + $half}]] $bottom [at [expr {$d - $half}]] $top
+        span_rect $device [at [expr {$d + $half}]] $bottom [at [expr {$d - $half}]] $top
     }
     foreach item $contacts {
         lassign $item net d option
@@ -326,7 +284,7 @@ proc met1_riser {d y1 y2} {
 }
 
 proc met1_trunk {d1 d2 y} {
-    draw::rect metal1 [at [expr {max($d1, $d2)}]] [expr {$y - 0.07}] [at [expr {min($d1, $d2)}]] [expr {$y + 0.07}]
+    span_rect metal1 [at $d1] [expr {$y - 0.07}] [at $d2] [expr {$y + 0.07}]
 }
 
 # contacts of a net in a block half: {ROW D}
@@ -345,15 +303,19 @@ proc net_contacts {islands net} {
 }
 
 # the routing of one block half, mirrored onto the other half
-proc draw_nodes {block islands} {
+proc draw_nodes {block islands shared} {
     global track_y link_low link_high nfet_bottom
-    set group [dict get $block group]
-    set group_node [dict get $group node]
-    set out [dict get $group out]
-    set keeper [expr {[dict get $group supply] + 0.59}]
-    set inverter [expr {$keeper + 1.44}]
-    set riser [expr {$keeper + 0.30}]
     set nfet_top [expr {$nfet_bottom + 0.65}]
+    set group_node ""
+    set keeper -1.0
+    if {[dict exists $block group]} {
+        set group [dict get $block group]
+        set group_node [dict get $group node]
+        set out [dict get $group out]
+        set keeper [expr {[dict get $group supply] + 0.59}]
+        set inverter [expr {$keeper + 1.44}]
+        set riser [expr {$keeper + 0.30}]
+    }
 
     foreach {net track} [dict get $block tracks] {
         set y $track_y($track)
@@ -367,7 +329,7 @@ proc draw_nodes {block islands} {
             error "$net has no nfet contact"
         }
         set span $nfets
-        if {[mirror_name $net] eq $net} {
+        if {$net in $shared} {
             lappend span 0.0
         }
 
@@ -439,6 +401,10 @@ proc draw_nodes {block islands} {
         met1_riser $d [expr {$link_low - 0.145}] [expr {$link_high + 0.145}]
     }
 
+    if {$group_node eq ""} {
+        return
+    }
+
     # output rail: nfet drain to pfet drain, the keeper gate joined on li1
     set drain [expr {$inverter + 0.48}]
     stretch_column $drain 0.8 $link_low
@@ -451,20 +417,19 @@ proc draw_nodes {block islands} {
 }
 
 # gate columns of a block, both halves, each with its contact
-proc draw_gates {block islands} {
+proc draw_gates {block left_islands right_islands} {
     global input_level nfet_bottom pfet_bottom data_inputs
     set axis $draw::axis
-    set draw::mirror 0
     set pads {}
-    foreach island $islands {
+    foreach island $left_islands other $right_islands {
         lassign $island row device width length contacts gates bottom
         if {$bottom eq ""} {set bottom [row_bottom $row]}
         set top [expr {$bottom + $width}]
-        foreach gate $gates {
+        foreach gate $gates right_gate [lindex $other 5] {
             lassign $gate signal d gate_length
             foreach side {left right} {
                 set x [expr {$side eq "left" ? $axis - $d : $axis + $d}]
-                set net [expr {$side eq "left" ? $signal : [mirror_name $signal]}]
+                set net [expr {$side eq "left" ? $signal : [lindex $right_gate 0]}]
                 set half [expr {$gate_length / 2.0}]
                 if {$row eq "n" && $net eq "VGND"} {
                     # tied gate: contact below the row, its li1 pad on the rail
@@ -521,29 +486,126 @@ proc draw_gates {block islands} {
             }
         }
     }
-    set draw::mirror 1
     return $pads
 }
 
+# names of the right half: a block's own right description, or the mirror
+# image of its left half
+proc mirror_island {island} {
+    lassign $island width device items
+    set mapped {}
+    foreach item $items {
+        lassign $item kind name option
+        lappend mapped [lreplace $item 1 1 [mirror_name $name]]
+    }
+    list $width $device $mapped
+}
+
+proc mirror_pairs {pairs} {
+    set result {}
+    foreach {name value} $pairs {
+        lappend result [mirror_name $name] $value
+    }
+    return $result
+}
+
+# devices and places of a half without its net names
+proc half_shape {block} {
+    set shape {}
+    foreach island [dict get $block nfet] {
+        lassign $island width device items
+        lappend shape [list $width $device [lmap item $items {lreplace $item 1 1 {}}]]
+    }
+    foreach spec [dict get $block pfet] {
+        lassign $spec device width length signal layout bottom
+        set places {}
+        foreach {net d} $layout {lappend places $d}
+        lappend shape [list $device $width $length $places $bottom]
+    }
+    return $shape
+}
+
+proc right_half {block} {
+    if {[dict exists $block right]} {
+        set right [dict merge $block [dict get $block right]]
+        if {[half_shape $right] ne [half_shape $block]} {
+            error "the right half of block [dict get $block name] differs from the left in its devices or places"
+        }
+        return $right
+    }
+    set right $block
+    dict set right nfet [lmap island [dict get $block nfet] {mirror_island $island}]
+    set pfets {}
+    foreach spec [dict get $block pfet] {
+        lassign $spec device width length signal layout
+        lappend pfets [lreplace $spec 3 4 [mirror_name $signal] [mirror_pairs $layout]]
+    }
+    dict set right pfet $pfets
+    foreach key {tracks dummies extend} {
+        dict set right $key [mirror_pairs [dict get $block $key]]
+    }
+    if {[dict exists $block group]} {
+        foreach key {node out signal before} {
+            dict set right group $key [mirror_name [dict get $block group $key]]
+        }
+    }
+    return $right
+}
+
+proc track_nets {block} {
+    dict keys [dict get $block tracks]
+}
+
+# each half of a block drawn on its own, the right one at mirrored places
+set draw::mirror 0
 set input_pads {}
 set placed_blocks {}
 set left_edge 0.0
 foreach block $blocks {
     set half [dict get $block half]
     set draw::axis [expr {$left_edge + $half}]
-    set draw::mirror 1
-    set islands [block_islands $block]
-    foreach island $islands {
-        draw_island $island
+    set right [right_half $block]
+    set left_islands [block_islands $block]
+    set right_islands [block_islands $right]
+    foreach spec [list $block $right] islands [list $left_islands $right_islands] \
+            other [list $right $block] ::side {-1 1} {
+        foreach island $islands {
+            draw_island $island
+        }
+        draw_nodes $spec $islands [track_nets $other]
     }
-    draw_nodes $block $islands
-    lappend input_pads {*}[draw_gates $block $islands]
+    set ::side -1
+
+    # a net whose two halves meet near the axis joins on li1 above the
+    # nfet row, below the lowest input line
+    if {[dict exists $block bridges]} {
+        foreach net [dict get $block bridges] {
+            set ends {}
+            foreach islands [list $left_islands $right_islands] sign {-1 1} {
+                set near ""
+                foreach contact [net_contacts $islands $net] {
+                    lassign $contact row d
+                    if {$row eq "n" && ($near eq "" || $d < $near)} {set near $d}
+                }
+                if {$near eq ""} {
+                    error "bridge $net has no nfet contact on both halves"
+                }
+                set x [expr {$draw::axis + $sign * $near}]
+                draw::rect locali [expr {$x - 0.085}] [expr {$nfet_bottom + 0.65}] [expr {$x + 0.085}] 1.605
+                lappend ends $x
+            }
+            draw::hwire locali {*}$ends 1.52
+        }
+    }
+    lappend input_pads {*}[draw_gates $block $left_islands $right_islands]
     dict set block axis $draw::axis
-    dict set block islands $islands
+    dict set block islands $left_islands
+    if {[dict exists $right group]} {
+        dict set block right_group [dict get $right group]
+    }
     lappend placed_blocks $block
     set left_edge [expr {$left_edge + 2.0 * $half}]
 }
-set draw::mirror 0
 
 # input lines on li1: data lines across the whole cell, EC and ES from
 # their first pad to their last
@@ -595,7 +657,7 @@ foreach net [lsort [array names input_level]] {
 }
 
 # every input line has a pin, a tie or a driver
-set input_nets {A_T A_F B_T B_F CI_T CI_F EC ES}
+set input_nets [concat $data_inputs $local_inputs]
 foreach net $input_nets {
     set uses [expr {[dict exists $pins $net] + [dict exists $ties $net] + [dict exists $joins $net]}]
     if {$uses != 1} {
@@ -643,10 +705,25 @@ proc outputs {} {
     set result {}
     foreach block $placed_blocks {
         set axis [dict get $block axis]
+
+        # a static block's output: its contact column farthest out on the
+        # left, and a pin on the grid point nearest it
+        if {[dict exists $block output]} {
+            lassign [dict get $block output] net pin_y
+            set far ""
+            foreach contact [net_contacts [dict get $block islands] $net] {
+                lassign $contact row d
+                if {$row eq "n" && ($far eq "" || $d > $far)} {set far $d}
+            }
+            set drain [expr {$axis - $far}]
+            set x [expr {0.23 + 0.46 * round(($drain - 0.23) / 0.46)}]
+            lappend result [list $net $drain $x $pin_y]
+            continue
+        }
         set group [dict get $block group]
         set out [dict get $group out]
         set d [expr {[dict get $group supply] + 2.51}]
-        foreach side {left right} net [list $out [mirror_name $out]] {
+        foreach side {left right} net [list $out [dict get $block right_group out]] {
             set drain [expr {$side eq "left" ? $axis - $d : $axis + $d}]
             set index [expr {round(($drain - 0.23) / 0.46)}]
             set x [expr {0.23 + 0.46 * $index}]

@@ -1,0 +1,11 @@
+# sc16_dpand2_1: dual-rail precharge AND, evaluated by E
+dict create \
+    name sc16_dpand2_1 \
+    kind precharge \
+    pairs {A {A_T A_F} B {B_T B_F}} \
+    clocks {E} \
+    outputs {
+        X_T {clock E function "A_T & B_T"}
+        X_F {clock E function "(A_F & (B_T | B_F)) | (A_T & B_F)"}
+    } \
+    supplies {VPWR power VGND ground VPB nwell VNB pwell}
