@@ -48,7 +48,7 @@ lappend blocks {
             {scpmos 0.42 0.15 E {n0 1.44 VPWR 1.92}}
         }
         tracks {dx_t N1 dx_f N2 n0 P m0 P}
-        dummies {dx_f 1.44}
+        dummies {}
         group {node dx_f out X_F signal E supply 3.42 before m0 pin_y 0.85}
     }
 }
