@@ -1,27 +1,33 @@
-# Layout generator of the dual-rail adder and the cells built from it
+# Layout generator of the row cells
 #
-# A script in mag/draw/ sets the cell's name, its pins and, for a cell that
-# ties inputs or joins nets inside, its ties and joins, and sources this
-# file from mag/ (tech/magic/draw_cell.tcl, make mag).
+# A script in mag/draw/ sets the cell's name, its pins, its ties and joins,
+# and its network, and sources this file from mag/ (tech/magic/draw_cell.tcl,
+# make mag).
 #
-# The cell holds two blocks side by side, the sum and then the carry, each
-# mirror-symmetric about its own centre line: the left half holds the
-# true-rail side of each pair and the right half its mirror image, with the
-# output inverter and keeper of each rail at the block's outer edge. Only
-# li1 and met1 are drawn. Internal nodes run on two met1 tracks over the
-# nfet row (N1, N2) and one under the VPWR rail (P), reached through the
-# li1 of the diffusion contacts. Inputs run on li1 lines across the channel
-# between the rows, and met1 links cross the channel where a node joins its
-# pfets.
+# A cell is a row of blocks, each mirror-symmetric about its own centre
+# line. The left half of a block holds the true-rail side of each pair and
+# the right half the same devices at mirrored places, named by the mirror
+# map or, for a network that is not its own dual, by the block's right
+# description. A precharge block has the output inverter and keeper of each
+# rail at its outer edges. Only li1 and met1 are drawn. Internal nodes run on
+# two met1 tracks over the nfet row (N1, N2) and one under the VPWR rail (P),
+# reached through the li1 of the diffusion contacts. Inputs run on li1 lines
+# across the channel between the rows, and met1 links cross the channel
+# where a node joins its pfets.
 #
-#   pins   layout net and pin name, in port order (supplies follow)
-#   ties   input net and the rail it is tied to, by a met1 strap
-#   joins  input line and the output net that drives it
+#   pins          layout net and pin name, in port order (supplies follow)
+#   ties          input net and the rail it is tied to, by a met1 strap
+#   joins         input line and the output net that drives it
+#   input_level   li1 level of each input line
+#   data_inputs   lines across the whole cell; local_inputs run between their gates
+#   twisted       pairs whose rails swap levels in twist_block
+#   mirror        false-rail name of each true-rail net
+#   blocks        devices, tracks and output group of each block
 
 source ../tech/magic/draw.tcl
 source ../tech/magic/place.tcl
 
-foreach name {cell pins ties joins} {
+foreach name {cell pins ties joins data_inputs local_inputs twisted mirror blocks} {
     if {![info exists $name]} {
         error "the draw script sets no $name"
     }
@@ -302,7 +308,7 @@ proc net_contacts {islands net} {
     return $result
 }
 
-# the routing of one block half, mirrored onto the other half
+# the routing of one block half
 proc draw_nodes {block islands shared} {
     global track_y link_low link_high nfet_bottom
     set nfet_top [expr {$nfet_bottom + 0.65}]

@@ -9,22 +9,24 @@ operand data. The cells follow the semi-dynamic latch-adder multiplier of
 re-sized for sky130A at 1.8 V.
 
 The library is built on its own 5.44 um row template (`doc/template.md`). The
-first cells are the well tap `sc16_tap_1`, the dual-rail full adder
-`sc16_dpfa_1` (`doc/sc16_dpfa_1.md`, datasheet `doc/sc16_dpfa_1_datasheet.md`)
-and the evaluate-chain stage `sc16_dpdly_1` built from it (`doc/sc16_dpdly_1.md`).
-Their Liberty and Verilog models are described in `doc/characterisation.md`.
+cells are the well tap `sc16_tap_1`, the dual-rail full adder `sc16_dpfa_1`
+(`doc/sc16_dpfa_1.md`, datasheet `doc/sc16_dpfa_1_datasheet.md`), the
+evaluate-chain stage `sc16_dpdly_1` built from it (`doc/sc16_dpdly_1.md`), the
+partial-product gate `sc16_dpand2_1` (`doc/sc16_dpand2_1.md`) and the
+evaluate-line inverter `sc16_inv_2` (`doc/sc16_inv_2.md`). Their Liberty and
+Verilog models are described in `doc/characterisation.md`.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | `cdl/` | hand-written schematics, one per cell (`sc16_dpdly_1` includes the adder's) |
-| `mag/` | Magic layouts; `mag/draw/` holds one short script per generated cell, which names its pins, ties and joins and calls the generator in `tech/magic/` |
+| `mag/` | Magic layouts; `mag/draw/` holds one script per generated cell, which names its pins, ties and joins, gives or sources its network (`mag/draw/adder.tcl` for the adder's two cells) and calls the generator in `tech/magic/` |
 | `lef/` | committed LEF abstracts, rebuilt and compared on every run |
 | `lib/` | Liberty at tt 25 C, ss 125 C and ff 125 C, written by the characteriser, rebuilt and compared on every run |
 | `verilog/` | Verilog models with specify, written from the typical Liberty |
 | `char/` | the characteriser, the Liberty and Verilog writers, the datasheet writer, and one description per cell in `char/cells/` |
-| `tech/` | site LEF, the adder layout generator (`tech/magic/dpfa.tcl`), Magic and KLayout build scripts, placement helpers |
+| `tech/` | site LEF, the layout generator of the row cells (`tech/magic/dualrail.tcl`), Magic and KLayout build scripts, placement helpers |
 | `block/` | the OpenROAD block flow, `block/check.tcl` that judges its report, and the routing probe `block/probe.v` with its settings |
 | `bench/` | the energy, hold and evaluation benches of the sign-off run, the evaluate-chain bench with its stand-in inverter, Tcl packages of the SPICE benches (energy statistics, partner capacitance table) and the partner lists in `bench/partners/` |
 | `signoff/` | sign-off configuration, the locked limits and the open items |
@@ -35,8 +37,8 @@ Their Liberty and Verilog models are described in `doc/characterisation.md`.
 
     make          # GDS, LEF, DRC reports, redrawn layouts and the capacitance table, under build/
     make test     # build, the tcltest suites, the chain bench, the routing probe, then the sign-off run, each stage timed
-    make captable # capacitance of every net of sc16_dpfa_1 beside its partner (doc/captable.md)
-    make reference # fa_1, buf_2 and inv_2 of sky130_fd_sc_hd extracted by signoff extract, for the benches and tests
+    make captable # capacitance of every net of sc16_dpfa_1 and sc16_dpand2_1 beside its partner (doc/captable.md)
+    make reference # fa_1, buf_2, inv_2 and and2_1 of sky130_fd_sc_hd extracted by signoff extract, for the benches and tests
     make chain    # the evaluate-chain bench of sc16_dpdly_1 (doc/chain_bench.md), build/chain/
     make probe    # the block flow on the routing probe (doc/block_flow.md), build/block/probe/
     make lib      # Liberty of every cell at the three corners, build/lib/
@@ -49,7 +51,7 @@ draw is deterministic (Magic's timestamp is pinned), and the first line after
 the header of a generated `.mag` names its script. After a change to a draw
 script, `make draw` copies the redrawn layouts over the committed ones and
 `make views` does the same for the rebuilt LEF, Liberty and Verilog and for
-the capacitance table of sc16_dpfa_1 (`doc/sc16_dpfa_1_captable.md`), which
+the capacitance tables (`doc/sc16_dpfa_1_captable.md`, `doc/sc16_dpand2_1_captable.md`), which
 the sign-off also compares with the rebuilt ones. `make extract` writes the
 extracted netlists (`build/extracted/CELL.spice`) through `signoff extract`.
 CI runs `.ci/run`, which checks the tools, installs what is missing and calls
@@ -95,6 +97,6 @@ The sign-off never fails a stretch row, so each one that is missed or not yet
 measured is listed in `signoff/pending` as a `brief:stretch:` row with its
 figure. A test case of ours that fails is kept in and listed as a
 `brief:miss:` row. The layout changes that survived a fault draw are such
-cases. Each is a patch of the adder generator in `tests/cases/`, and
+cases. Each is a patch of the generator in `tests/cases/`, and
 `tests/cases/draw_case.sh tests/cases/NAME.patch` redraws the cell with it in
 a copy of the project and runs the drawn checks there.

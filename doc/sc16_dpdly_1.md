@@ -35,8 +35,9 @@ every evaluate line of the block.
 ## Circuit and layout
 
 The schematic `cdl/sc16_dpdly_1.cdl` includes the adder's schematic and
-instantiates it once with the ties. The layout is drawn by the adder's
-generator (`tech/magic/dpfa.tcl`), called from `mag/draw/sc16_dpdly_1.tcl`
+instantiates it once with the ties. The layout is drawn from the adder's
+network (`mag/draw/adder.tcl`) by the row-cell generator
+(`tech/magic/dualrail.tcl`), called from `mag/draw/sc16_dpdly_1.tcl`
 with the pins E and Z, the six ties and one join, so any change to the adder
 reaches the stage on the next `make draw`. A line tied to VPWR is strapped
 to the rail by met1 in a column that is free of other met1 from the line to

@@ -71,7 +71,8 @@ That is 66 transistors, against 28 in `sky130_fd_sc_hd__fa_1`.
 
 ## Layout
 
-`mag/sc16_dpfa_1.mag` is written by the adder generator `tech/magic/dpfa.tcl`,
+`mag/sc16_dpfa_1.mag` is written by the row-cell generator
+`tech/magic/dualrail.tcl` from the adder's network `mag/draw/adder.tcl`,
 called by `mag/draw/sc16_dpfa_1.tcl` (`make draw`), and the sign-off checks on
 every run that the committed file is what the generator draws today. The same
 generator draws `sc16_dpdly_1`. Only li1 and met1 are drawn, so the router
