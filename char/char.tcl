@@ -106,6 +106,62 @@ proc char::toggle_run {description output pin state slew load} {
         measure [dict create kind toggle input $pin output $output rise $start fall $fall slew $slew load $load]
 }
 
+# Runs of one operation each, for the energy per operation, with the load
+# on every output. A precharge cell evaluates each valid word once from the
+# spacer and precharges again, with the data ahead of its evaluate pins. A
+# static cell steps from one input word to the next, every ordered pair
+# once. The window is the 4 ns cycle of the energy bench, and each run
+# checks its outputs before and after the step.
+proc char::operation_runs {description load} {
+    variable slews
+    variable middle
+    set slew [lindex $slews $middle]
+    set outputs [cell::output_pins $description]
+    set vectors [concat [lmap output $outputs {string cat v( $output )}] [list "i(vVPWR)"]]
+    set runs {}
+    if {[dict get $description kind] eq "precharge"} {
+        set pairs [dict size [dict get $description pairs]]
+        foreach data [cell::data_states $description] {
+            if {[llength [lsearch -all -exact [dict values $data] 1]] != $pairs} continue
+            set edges [dict create]
+            dict for {pin level} $data {
+                if {$level} {
+                    dict set edges $pin [list [list 0.4 $slew 1] [list 3.2 $slew 0]]
+                }
+            }
+            foreach clock [dict get $description clocks] {
+                dict set edges $clock [list [list 1.0 $slew 1] [list 3.0 $slew 0]]
+            }
+            set checks {}
+            foreach output $outputs {
+                lappend checks $output [cell::evaluate [dict get $description outputs $output function] $data] 2.9 $output 0 4.1
+            }
+            lappend runs [dict create levels [levels_of $description {}] edges $edges load_pf $load stop_ns 4.2 \
+                vectors $vectors measure [dict create kind supply from 0.2 to 4.2 checks $checks]]
+        }
+        return $runs
+    }
+    set pins [cell::input_pins $description]
+    foreach first [cell::words $pins] {
+        foreach second [cell::words $pins] {
+            set edges [dict create]
+            dict for {pin level} $second {
+                if {$level != [dict get $first $pin]} {
+                    dict set edges $pin [list [list 1.0 $slew $level]]
+                }
+            }
+            set checks {}
+            foreach output $outputs {
+                set function [dict get $description outputs $output function]
+                lappend checks $output [cell::evaluate $function $first] 0.9 $output [cell::evaluate $function $second] 4.1
+            }
+            lappend runs [dict create levels $first edges $edges load_pf $load stop_ns 4.2 \
+                vectors $vectors measure [dict create kind supply from 0.2 to 4.2 checks $checks]]
+        }
+    }
+    return $runs
+}
+
 # Input charge over a ramp of one pin up and down. Evaluate pins that are
 # high in the state rise first, so the inner nodes start precharged.
 proc char::capacitance_run {description pin state} {
@@ -281,6 +337,16 @@ proc char::measure {context run waves} {
             return [dict create rise_capacitance [expr {$up / $vdd * 1e12}] \
                 fall_capacitance [expr {$down / $vdd * 1e12}] \
                 rise_energy [expr {$supply_up * 1e12}] fall_energy [expr {$supply_down * 1e12}]]
+        }
+        supply {
+            foreach {pin level time} [dict get $measure checks] {
+                set value [spice::value_at $times [wave $waves $pin] [expr {$time * 1e-9}]]
+                if {abs($value - $level * $vdd) > 0.1 * $vdd} {
+                    error "$pin is at [format %.3f $value] V at $time ns, not at $level"
+                }
+            }
+            set charge [spice::integral $times $power_current [expr {[dict get $measure from] * 1e-9}] [expr {[dict get $measure to] * 1e-9}]]
+            return [dict create energy [expr {$charge * $vdd * 1e12}]]
         }
         leakage {
             set total 0.0
@@ -841,6 +907,7 @@ proc char::with_workers {corner description netlist folder workers command} {
 
 # Measured figures of a cell in a fresh run folder; a tap has none.
 proc char::characterise {corner description netlist folder workers} {
+    variable loads
     set kind [dict get $description kind]
     if {$kind eq "tap"} {
         return [dict create]
@@ -849,26 +916,95 @@ proc char::characterise {corner description netlist folder workers} {
     if {![dict exists $commands $kind]} {
         error "[dict get $description name] is of unknown kind $kind"
     }
+    set cell_loads [cell_loads $description]
     file delete -force $folder
     file mkdir $folder
-    with_workers $corner $description $netlist $folder $workers [dict get $commands $kind]
+
+    # a cell with its own load axis runs on it, and the library's comes back after
+    set library_loads $loads
+    set loads $cell_loads
+    set failed [catch {with_workers $corner $description $netlist $folder $workers [dict get $commands $kind]} result options]
+    set loads $library_loads
+    if {$failed} {
+        return -options $options $result
+    }
+    dict set result loads $cell_loads
+    return $result
+}
+
+# Load axis of a cell, pF. A cell that drives a long line gives its own in
+# the description, as many points as the library's and rising, so that the
+# middle point and the 10 fF look-up of the models stay on the axis.
+proc char::cell_loads {description} {
+    variable loads
+    variable middle
+    if {![dict exists $description loads]} {
+        return $loads
+    }
+    set name [dict get $description name]
+    set given [dict get $description loads]
+    if {[llength $given] != [llength $loads]} {
+        error "$name gives [llength $given] loads, not [llength $loads]"
+    }
+    set previous 0.0
+    foreach load $given {
+        if {![string is double -strict $load] || $load <= $previous} {
+            error "$name gives loads that are not positive and rising: $given"
+        }
+        set previous $load
+    }
+    if {[lindex $given $middle] != [lindex $loads $middle]} {
+        error "$name gives [lindex $given $middle] pF as its middle load, not [lindex $loads $middle]"
+    }
+    return $given
+}
+
+# LEF of a cell: the committed one, else the one built from the layout
+proc char::cell_lef {folders name} {
+    foreach folder $folders {
+        set path [file join $folder $name.lef]
+        if {[file readable $path]} {
+            return $path
+        }
+    }
+    error "no LEF of $name in [join $folders {, }]"
+}
+
+# options ahead of the arguments, each with one value, over the defaults
+proc char::options {argv options} {
+    while {[string match -* [lindex $argv 0]]} {
+        set argv [lassign $argv option value]
+        if {![dict exists $options $option]} {
+            error "unknown option $option"
+        }
+        if {$value eq ""} {
+            error "option $option has no value"
+        }
+        dict set options $option [expr {$option eq "-lef" ? [list $value] : $value}]
+    }
+    list $options $argv
 }
 
 proc char::main {argv} {
+    set usage "usage: char.tcl ?-netlists DIR? ?-runs DIR? ?-lef DIR? CORNER OUTPUT.lib CELL ..."
+    set root [file dirname [file dirname [file normalize [info script]]]]
+    set defaults [dict create -netlists [file join $root build extracted] -runs [file join $root build char] \
+        -lef [list [file join $root lef] [file join $root build lef]]]
+    lassign [options $argv $defaults] options argv
     if {[llength $argv] < 3} {
-        error "usage: char.tcl CORNER OUTPUT.lib CELL ..."
+        error $usage
     }
     set cells [lassign $argv corner_name output]
-    set root [file dirname [file dirname [file normalize [info script]]]]
     set corner [cell::corner $corner_name]
     set workers [expr {[info exists ::env(CHAR_WORKERS)] ? $::env(CHAR_WORKERS) : [exec nproc]}]
     set results {}
     foreach name $cells {
         set started [clock milliseconds]
         set description [cell::load [file join $root char cells $name.tcl]]
-        set result [dict create name $name area [lef_area [file join $root lef $name.lef] $name]]
-        set netlist [file join $root build extracted $name.spice]
-        set folder [file join $root build char $corner_name $name]
+        set lef [cell_lef [dict get $options -lef] $name]
+        set result [dict create name $name area [lef_area $lef $name]]
+        set netlist [file join [dict get $options -netlists] $name.spice]
+        set folder [file join [dict get $options -runs] $corner_name $name]
         set result [dict merge $result [characterise $corner $description $netlist $folder $workers]]
         dict set result description $description
         lappend results $result

@@ -12,9 +12,14 @@ proc liberty::index {values} {
     return "\"[join [lmap value $values {number $value}] {, }]\""
 }
 
-proc liberty::table {channel indent group template table} {
+# A cell with a load axis of its own gives its indexes in every table.
+proc liberty::table {channel indent group template table {indexes {}}} {
     set rows [lmap row $table {return -level 0 "\"[join [lmap value $row {number $value}] {, }]\""}]
     puts $channel "$indent$group (\"$template\") \{"
+    set number 0
+    foreach values $indexes {
+        puts $channel "$indent    index_[incr number] ([index $values]);"
+    }
     puts $channel "$indent    values ([join $rows ", \\\n$indent        "]);"
     puts $channel "$indent\}"
 }
@@ -97,6 +102,11 @@ proc liberty::when {levels} {
 proc liberty::cell {channel result} {
     set description [dict get $result description]
     set name [dict get $result name]
+    set loads [expr {[dict exists $result loads] ? [dict get $result loads] : $char::loads}]
+    set indexes {}
+    if {$loads ne $char::loads} {
+        set indexes [list $char::slews $loads]
+    }
     puts $channel "    cell (\"$name\") \{"
     puts $channel "        area : [number [dict get $result area]];"
     if {[dict get $description kind] eq "tap"} {
@@ -153,13 +163,13 @@ proc liberty::cell {channel result} {
         puts $channel "            function : \"[cell::liberty_function $description $output]\";"
         puts $channel "            related_power_pin : \"VPWR\";"
         puts $channel "            related_ground_pin : \"VGND\";"
-        puts $channel "            max_capacitance : [number [lindex $char::loads end]];"
+        puts $channel "            max_capacitance : [number [lindex $loads end]];"
         puts $channel "            max_transition : [number [lindex $char::slews end]];"
         set energies [dict create]
         foreach arc [dict get $result arcs] {
             if {[dict get $arc output] ne $output} continue
             if {[dict exists $arc sense]} {
-                static_arc $channel $arc
+                static_arc $channel $arc $indexes
                 foreach edge {rise fall} {
                     dict set energies [dict get $arc related] ${edge}_power [dict get $arc $edge energy]
                 }
@@ -173,8 +183,8 @@ proc liberty::cell {channel result} {
                 puts $channel "                timing_sense : positive_unate;"
             }
             puts $channel "                timing_type : $type;"
-            table $channel "                " cell_$edge delay_template [dict get $arc delay]
-            table $channel "                " ${edge}_transition delay_template [dict get $arc transition]
+            table $channel "                " cell_$edge delay_template [dict get $arc delay] $indexes
+            table $channel "                " ${edge}_transition delay_template [dict get $arc transition] $indexes
             puts $channel "            \}"
             dict set energies [dict get $arc related] ${edge}_power [dict get $arc energy]
         }
@@ -182,7 +192,7 @@ proc liberty::cell {channel result} {
             puts $channel "            internal_power () \{"
             puts $channel "                related_pin : \"$pin\";"
             dict for {group table} $powers {
-                table $channel "                " $group energy_template $table
+                table $channel "                " $group energy_template $table $indexes
             }
             puts $channel "            \}"
         }
@@ -191,16 +201,16 @@ proc liberty::cell {channel result} {
     puts $channel "    \}"
 }
 
-proc liberty::static_arc {channel arc} {
+proc liberty::static_arc {channel arc indexes} {
     set indent "                "
     puts $channel "            timing () \{"
     puts $channel "                related_pin : \"[dict get $arc related]\";"
     puts $channel "                timing_sense : [dict get $arc sense];"
     puts $channel "                timing_type : combinational;"
-    table $channel $indent cell_rise delay_template [dict get $arc rise delay]
-    table $channel $indent cell_fall delay_template [dict get $arc fall delay]
-    table $channel $indent rise_transition delay_template [dict get $arc rise transition]
-    table $channel $indent fall_transition delay_template [dict get $arc fall transition]
+    table $channel $indent cell_rise delay_template [dict get $arc rise delay] $indexes
+    table $channel $indent cell_fall delay_template [dict get $arc fall delay] $indexes
+    table $channel $indent rise_transition delay_template [dict get $arc rise transition] $indexes
+    table $channel $indent fall_transition delay_template [dict get $arc fall transition] $indexes
     puts $channel "            \}"
 }
 

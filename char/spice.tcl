@@ -215,6 +215,24 @@ proc spice::cross {times values level direction {after 0.0}} {
     error "no $direction crossing of [format %.3g $level] after [format %.4g $after]"
 }
 
+# level of a wave at a time, between its samples
+proc spice::value_at {times values time} {
+    if {$time < [lindex $times 0] || $time > [lindex $times end]} {
+        error "no sample at [format %.4g $time], the wave runs from [format %.4g [lindex $times 0]] to [format %.4g [lindex $times end]]"
+    }
+    set index [lsearch -bisect -real $times $time]
+    if {$index >= [llength $times] - 1} {
+        return [lindex $values end]
+    }
+    set t0 [lindex $times $index]
+    set t1 [lindex $times $index+1]
+    set v0 [lindex $values $index]
+    if {$t1 == $t0} {
+        return $v0
+    }
+    expr {$v0 + ([lindex $values $index+1] - $v0) * ($time - $t0) / ($t1 - $t0)}
+}
+
 # integral of a wave between two times, trapezoids
 proc spice::integral {times values from to} {
     set total 0.0

@@ -86,7 +86,7 @@ proc small_layout {name properties} {
 }
 
 # the committed layouts
-foreach cell {sc16_dpfa_1 sc16_dpdly_1 sc16_tap_1} {
+foreach cell {sc16_dpfa_1 sc16_dpdly_1 sc16_dpand2_1 sc16_inv_2 sc16_tap_1} {
     test hints-whole-$cell "$cell: Magic holds every mask hint of the file" -body {
         set loaded [load_cell [file join $root mag] $cell]
         set written [file_hints [file join $root mag $cell.mag]]

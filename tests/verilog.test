@@ -387,5 +387,98 @@ endmodule
     lsearch -all -inline -regexp [split [exec vvp -n $image 2>@1] \n] {^Z }
 } -result {{Z 1 2.820} {Z 0 4.540}}
 
+# sc16_dpand2_1, with one evaluate pin E, and the inverter sc16_inv_2
+set dpand2_lib [file join $cases verilog_dpand2.lib]
+set dpand2_text [slurp $dpand2_lib]
+set dpand2_cells [file join $scratch dpand2_cells]
+file mkdir $dpand2_cells
+foreach name {sc16_dpand2_1 sc16_inv_2} {
+    file copy -force [file join $root char cells $name.tcl] $dpand2_cells
+}
+
+proc write_dpand2 {text} {
+    global scratch dpand2_cells
+    set lib [spill [file join $scratch dpand2.lib] $text]
+    set out [file join $scratch dpand2_out]
+    file delete -force $out
+    verilog::write_models $lib $dpand2_cells $out
+}
+
+test dpand2-model {ports and evaluate logic of both rails} -body {
+    write_dpand2 $dpand2_text
+    set lines {}
+    foreach line [split [slurp [file join $scratch dpand2_out sc16_dpand2_1.v]] \n] {
+        if {[regexp {^\s*(module|input|output|reg|if|else|assign)} $line]} {
+            lappend lines [string trim $line]
+        }
+    }
+    return $lines
+} -result [list "module sc16_dpand2_1 (A_T, A_F, B_T, B_F, E, X_T, X_F);" "input A_T, A_F, B_T, B_F, E;" \
+    "output X_T, X_F;" "reg x_t = 1'b0, x_f = 1'b0;" \
+    "if (!E) x_t = 1'b0;" "else if (A_T & B_T) x_t = 1'b1;" \
+    "if (!E) x_f = 1'b0;" "else if ((A_F & (B_T | B_F)) | (A_T & B_F)) x_f = 1'b1;" \
+    "assign X_T = x_t;" "assign X_F = x_f;"]
+test dpand2-specify {evaluate, reset and data paths and the setups to E} -body {
+    write_dpand2 $dpand2_text
+    set lines {}
+    foreach line [split [slurp [file join $scratch dpand2_out sc16_dpand2_1.v]] \n] {
+        if {[regexp {=>|\$setup} $line]} {
+            lappend lines [string trim $line]
+        }
+    }
+    return $lines
+} -result [list \
+    "(posedge E => (X_T +: 1'b1)) = (0.2600, 0.1700);" \
+    "(negedge E => (X_T +: 1'b0)) = (0.2600, 0.1700);" \
+    "(posedge A_T => (X_T +: 1'b1)) = (0.2000, 0.2000);" \
+    "(posedge B_T => (X_T +: 1'b1)) = (0.2100, 0.2100);" \
+    "(posedge E => (X_F +: 1'b1)) = (0.2700, 0.1800);" \
+    "(negedge E => (X_F +: 1'b0)) = (0.2700, 0.1800);" \
+    "(posedge A_T => (X_F +: 1'b1)) = (0.2200, 0.2200);" \
+    "(posedge A_F => (X_F +: 1'b1)) = (0.2300, 0.2300);" \
+    "(posedge B_T => (X_F +: 1'b1)) = (0.2400, 0.2400);" \
+    "(posedge B_F => (X_F +: 1'b1)) = (0.2500, 0.2500);" \
+    "\$setup(A_T, posedge E, -0.0200);" \
+    "\$setup(A_F, posedge E, -0.0050);" \
+    "\$setup(B_T, posedge E, 0.0400);" \
+    "\$setup(B_F, posedge E, 0.0700);"]
+test dpand2-no-data-arc {missing data arc of B_F to X_F fails and writes nothing} -body {
+    set out [file join $scratch dpand2_out]
+    list [catch {write_dpand2 [in_pin $dpand2_text X_F {related_pin : "B_F"} {related_pin : "B_X"}]} message] \
+        $message [glob -nocomplain -directory $out *]
+} -result [list 1 "[file join $scratch dpand2.lib]: cell sc16_dpand2_1 pin X_F timing to B_F (combinational) is missing" {}]
+test dpand2-no-setup {missing setup of B_T to E fails} -body {
+    write_dpand2 [in_pin $dpand2_text B_T {related_pin : "E"} {related_pin : "EC"}]
+} -returnCodes error -result "[file join $scratch dpand2.lib]: cell sc16_dpand2_1 pin B_T timing to E (setup_rising) is missing"
+test dpand2-no-clock-arc {missing evaluate arc of X_T fails} -body {
+    write_dpand2 [in_pin $dpand2_text X_T {timing_type : rising_edge} {timing_type : combinational}]
+} -returnCodes error -result "[file join $scratch dpand2.lib]: cell sc16_dpand2_1 pin X_T timing to E (rising_edge) is missing"
+test dpand2-negative-data-arc {data arc that is not positive unate fails} -body {
+    write_dpand2 [in_pin $dpand2_text X_T {timing_sense : positive_unate} {timing_sense : negative_unate}]
+} -returnCodes error -result "[file join $scratch dpand2.lib]: cell sc16_dpand2_1 pin X_T timing to A_T (combinational) is negative_unate, not positive_unate"
+test inv-model {ports, assignment and path of the inverter} -body {
+    write_dpand2 $dpand2_text
+    set lines {}
+    foreach line [split [slurp [file join $scratch dpand2_out sc16_inv_2.v]] \n] {
+        if {[regexp {^\s*(module|input|output|assign|\()} $line]} {
+            lappend lines [string trim $line]
+        }
+    }
+    return $lines
+} -result [list "module sc16_inv_2 (A, Y);" "input A;" "output Y;" "assign Y = !A;" "(A => Y) = (0.1100, 0.0900);"]
+test inv-positive {inverter arc written as positive unate fails} -body {
+    write_dpand2 [in_pin $dpand2_text Y {negative_unate} {positive_unate}]
+} -returnCodes error -result "[file join $scratch dpand2.lib]: cell sc16_inv_2 pin Y timing to A (combinational) is positive_unate, not negative_unate"
+test inv-missing {inverter missing from the Liberty fails} -body {
+    write_dpand2 [string map {"cell (sc16_inv_2)" "cell (sc16_inv_1)"} $dpand2_text]
+} -returnCodes error -result "[file join $scratch dpand2.lib]: no cell sc16_inv_2"
+test dpand2-icarus {evaluation, hold, data arc and reset of dpand2 and the inverter edges in Icarus} -body {
+    write_dpand2 $dpand2_text
+    set image [file join $scratch dpand2.vvp]
+    exec iverilog -g2012 -gspecify -o $image [file join $cases verilog_dpand2_hold.v] \
+        {*}[glob -directory [file join $scratch dpand2_out] *.v] 2>@1
+    lsearch -all -inline -regexp [split [exec vvp -n $image 2>@1] \n] {FAIL|verilog_dpand2_hold:}
+} -result {{verilog_dpand2_hold: 0 errors}}
+
 removeDirectory verilog_scratch
 cleanupTests

@@ -8,4 +8,5 @@ dict create \
     outputs {
         Y {function "!A"}
     } \
+    loads {0.002 0.005 0.01 0.05 0.12} \
     supplies {VPWR power VGND ground VPB nwell VNB pwell}

@@ -104,6 +104,105 @@ the test makes, with three workers.
 | buf_2 | 1.00 to 1.02 | 1.07 to 1.11 | 1.11 | 1.03 to 1.11 |
 | inv_2 | 1.09 to 1.13 | 0.99 to 1.04 | 1.07 to 1.17 | 1.02 to 1.04 |
 
+## The AND and the line inverter
+
+`sc16_dpand2_1` is a dual-rail AND with one evaluate pin, E. Its Liberty and
+Verilog take the form of the adder above with E as the only clock. X_T reads
+only the true rails, so it has data arcs from A_T and B_T, while X_F has
+them from all four rails. Every rail has a setup to E. The sign-off
+configuration states `legal = "!(A_T & A_F) & !(B_T & B_F)"` and
+`precharge = "!E"`.
+
+| output | function in Liberty | arcs |
+|---|---|---|
+| X_T | `E & (A_T & B_T)` | E rising_edge, E falling_edge, A_T, B_T |
+| X_F | `E & ((A_F & (B_T \| B_F)) \| (A_T & B_F))` | E rising_edge, E falling_edge, A_T, A_F, B_T, B_F |
+
+`sc16_inv_2` is a static inverter (`Y : "!A"`, one negative-unate arc) that
+drives one evaluate line of the 4x4 block. The line is about 82 to 95 fF
+(see "Evaluate-chain bench", section "Circuit"), well past the library's
+40 fF axis. A description can therefore give a load axis of its own, such as
+`loads {0.002 0.005 0.01 0.05 0.12}`. It must have five rising points with
+10 fF in the middle, so that the side-state search and the Verilog look-up
+stay on a grid point. The cell is then run on that axis, each of its tables
+carries its own `index_1` and `index_2`, and `max_capacitance` is the last
+point. The description of `sc16_inv_2` does not give such an axis yet, so
+its Liberty stops at 40 fF and OpenSTA will report the line as a
+`max_capacitance` violation until it does.
+
+While a layout is still being drawn, the characteriser can be run on a
+stand-in netlist made from the schematic:
+
+    tclsh char/char.tcl -netlists DIR -runs DIR -lef DIR tt_025C_1v80 OUT.lib sc16_inv_2
+
+The area comes from `lef/CELL.lef`, or from `build/lef/CELL.lef` for a cell
+whose LEF is not committed yet.
+
+### Beside the kit
+
+`tclsh char/kit_report.tcl CORNER` runs both new cells and their kit cells
+(`sky130_fd_sc_hd__and2_1` and `sky130_fd_sc_hd__inv_2`, described in
+`char/compare/`) on their `signoff extract` netlists and prints one table per
+pair. It uses the characteriser's own runs at 100 ps input slew, and takes
+the slowest side state of each kind of arc.
+
+| figure | how it is taken |
+|---|---|
+| area | LEF size, ours from `build/lef` (else `lef/`), the kit's from its LEF |
+| delay of sc16_dpand2_1 | E rising to the rail at 50 %, slowest word of both rails, 10 fF; reset is E falling to the rail low |
+| delay of a static cell | input to output at 50 %, slowest arc and side state, at 10 fF and for the inverters also at 95 fF |
+| input capacitance | charge over swing of a rise and a fall of the pin, the mean of both |
+| energy per operation | VPWR charge over a 4 ns window times VDD, load included, input sources not counted |
+
+An operation of `sc16_dpand2_1` is one evaluation and one precharge, with the
+data valid 0.6 ns before E, and the figure is the mean over the four valid
+words. The kit's AND is stepped through every ordered pair of its four input
+words, so the figure is the mean energy per input step, in which its output
+switches in only 6 of 16 steps. The inverters are given the energy of one
+rise and one fall of A, which is what a line costs in every cycle of the
+block.
+
+The figures below are from `CHAR_WORKERS=3 tclsh char/kit_report.tcl
+tt_025C_1v80` on the extractions of the first drawn layouts of both cells.
+
+| figure at tt 25 C | sc16_dpand2_1 | sky130_fd_sc_hd__and2_1 |
+|---|---|---|
+| area (um2) | 67.56 (12.42 x 5.44) | 6.26 (2.30 x 2.72) |
+| delay at 10 fF, rising output (ps) | 298, E to rail | 189, A or B to X |
+| delay at 10 fF, falling output (ps) | 272, E to spacer | 213, A or B to X |
+| energy per operation at 10 fF (fJ) | 115.7 | 10.0 |
+
+| figure at tt 25 C | sc16_inv_2 | sky130_fd_sc_hd__inv_2 |
+|---|---|---|
+| area (um2) | 12.51 (2.30 x 5.44) | 3.75 (1.38 x 2.72) |
+| A to Y rise, fall at 10 fF (ps) | 81, 59 | 96, 56 |
+| A to Y rise, fall at 95 fF (ps) | 316, 200 | 412, 198 |
+| input capacitance of A (fF) | 5.35 | 4.68 |
+| energy per rise and fall of A at 10 fF (fJ) | 45.2 | 41.0 |
+| energy per rise and fall of A at 95 fF (fJ) | 322.4 | 318.4 |
+
+Our inverter rises faster than the kit's because its pFETs are of the
+standard threshold where the kit's are hvt. Most of the energy of either
+inverter at the line load is the line's own CV2 (308 fJ at 95 fF).
+
+Each kind of figure that the sign-off does not simulate again is checked in
+`tests/char.test`:
+
+- The input capacitance of `sc16_inv_2` is compared with a hand figure, its
+  gate area under the oxide of the kit's `models_fet.spice` (toxe of 4.148
+  and 4.23 nm, 4.07 fF) plus the extraction's wire capacitors on A, the one
+  to Y counted twice. It must lie within 0.85 to 1.25 of it.
+- Its rise, fall and energy at 95 fF are compared with a deck of the test's
+  own, timed and integrated by ngspice's `meas`, within 3 %.
+- The energy per operation of `sc16_dpand2_1` is compared the same way over
+  its four words, within 3 %, and must exceed the load's CV2 of 32.4 fJ.
+- The delays of `sky130_fd_sc_hd__and2_1` are compared with the kit's own
+  Liberty at the same point, within 0.85 to 1.2.
+- The setups of A_T and B_F to E, which the arcs check notes as not
+  simulated, are compared with decks of their own as for the adder. With the
+  rail at the setup of the built Liberty (`build/lib`), the evaluate delay of
+  the worst state must be pushed out by 8 to 12 %.
+
 ## How a corner is run
 
 Each corner runs `ngspice` in pipe mode, one per core, each in its own folder
@@ -173,3 +272,14 @@ With `sc16_dpdly_1` in the library (`.ci/run` on a fresh clone of commit
 0268eb1, same conditions), the stage took 9, 11 and 6 s at tt, ss 125 C and
 ff 125 C, beside 180, 174 and 162 s for sc16_dpfa_1. Logic passes 31 of 31
 items, liberty 53 of 53 and arcs 282 of 282 for the three cells.
+
+With `sc16_dpand2_1` and `sc16_inv_2` added, `make lib verilog
+CHAR_WORKERS=3` took 14 min 36 s on a shared eight-core machine, with other
+jobs running beside it. The new cells took 32, 34 and 53 s (dpand2) and 10,
+11 and 12 s (inverter) at tt, ss 125 C and ff 125 C, beside 204, 192 and
+277 s for `sc16_dpfa_1`. The sign-off's logic, liberty and arcs checks were
+run once on those files, through a copy of the configuration that names
+`build/lib` and `build/verilog` in place of `lib/` and `verilog/`. Logic
+passed 49 of 49 items, liberty 85 of 85 and arcs 408 of 408 for the five
+cells, and the arcs check noted the setups of both precharge cells as not
+simulated. The whole sign-off was not run.
