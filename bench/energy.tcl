@@ -1,19 +1,19 @@
 #!/usr/bin/env tclsh
-# Energy-balance bench of sc16_dpfa_1 beside sky130_fd_sc_hd__fa_1, one ngspice session per corner
+# Energy-balance bench of the dual-rail cells beside their kit cells, one ngspice session per corner
 
 source [file join [file dirname [file normalize [info script]]] energy_post.tcl]
 
 namespace eval energy_bench {
     variable root [file dirname [file dirname [file normalize [info script]]]]
-    variable cell sc16_dpfa_1
-    variable reference sky130_fd_sc_hd__fa_1
     variable load 10f
     variable edge 0.1
 
-    # times within a cycle in ns, each cycle starts as EC and ES fall
+    # Times within a cycle in ns, each cycle starting as the evaluate lines
+    # fall. The evaluate edges come from the cell descriptions and move by
+    # the shift in the long cycle.
     variable timing [dict create \
-        short {period 4.0 spacer 0.2 valid 1.4 ec 2.0 es 2.6 late 2.15} \
-        long {period 1000.0 spacer 0.2 valid 499.4 ec 500.0 es 500.6 late 500.15}]
+        short {period 4.0 spacer 0.2 valid 1.4 late 2.15 shift 0.0} \
+        long {period 1000.0 spacer 0.2 valid 499.4 late 500.15 shift 498.0}]
 
     # The truncation error sets the steps. The largest step only matters in
     # the quiet half microseconds of the long cycle.
@@ -26,28 +26,117 @@ namespace eval energy_bench {
     variable long_solver klu
 }
 
-# Measured runs: every data order and fa_1 on the short cycle and, at ff, the
-# same cells again on the long cycle, which follows in the same transient.
-# fa_1 runs from its extraction, and from the kit's schematic netlist on the
-# short cycle as a second line.
-proc energy_bench::instances {process} {
-    set periods [expr {$process eq "ff" ? {short long} : {short}}]
-    set result {}
-    foreach period $periods {
-        set prefix [expr {$period eq "short" ? "" : "long_"}]
-        foreach order {early late_a late_b late_ci} {
-            lappend result [dict create name $prefix$order kind dpfa period $period order $order]
-        }
-        lappend result [dict create name ${prefix}fa1 kind fa1 period $period order early]
+# A cell description, through the characteriser's loader. The loader is
+# sourced only here because the chain bench copies this file without char/.
+proc energy_bench::description {path} {
+    variable root
+    if {[namespace which ::cell::load] eq ""} {
+        uplevel #0 [list source [file join $root char cell.tcl]]
     }
-    lappend result [dict create name fa1_schematic kind fa1_schematic period short order early]
+    cell::load $path
+}
+
+proc energy_bench::design {cell} {
+    variable root
+    energy::design [description [file join $root char cells $cell.tcl]]
+}
+
+# Names of the subcircuits of a netlist, in order
+proc energy_bench::subcircuits {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set result {}
+    foreach {line name} [regexp -all -inline -line -nocase {^\s*\.subckt\s+(\S+)} $text] {
+        lappend result $name
+    }
     return $result
 }
 
-# cell instance that carries a run
-proc energy_bench::cell_of {instance} {
-    set kind [dict get $instance kind]
-    expr {$kind eq "dpfa" ? [dict get $instance order] : $kind}
+# Cells the bench serves, in the order of the netlist: those named on the
+# command line, or else every cell whose description has an energy entry
+proc energy_bench::cells {netlist arguments} {
+    variable root
+    set cells $arguments
+    if {[llength $cells] == 0} {
+        foreach path [lsort [glob -nocomplain -directory [file join $root char cells] *.tcl]] {
+            set description [description $path]
+            if {[dict exists $description bench energy]} {
+                lappend cells [dict get $description name]
+            }
+        }
+    }
+    if {[llength $cells] == 0} {
+        error "energy: no cell description has an energy entry"
+    }
+    set found [string tolower [subcircuits $netlist]]
+    set positions [dict create]
+    foreach cell $cells {
+        set position [lsearch -exact $found [string tolower $cell]]
+        if {$position < 0} {
+            error "energy: no subcircuit $cell in $netlist"
+        }
+        dict set positions $cell $position
+    }
+    lsort -command [list apply {{positions first second} {
+        expr {[dict get $positions $first] - [dict get $positions $second]}
+    }} $positions] [dict keys $positions]
+}
+
+proc energy_bench::orders {design} {
+    concat early [lmap pair [dict get $design late] {string cat late_ $pair}]
+}
+
+# Measured runs: every data order of each cell and its kit cell on the short
+# cycle and, at ff, the same again on the long cycle, which follows in the
+# same transient. The kit cells run from their extraction, and from the
+# kit's schematic netlist on the short cycle as a second line. The host is
+# the instance of the deck that carries a run.
+proc energy_bench::instances {designs process} {
+    set periods [expr {$process eq "ff" ? {short long} : {short}}]
+    set result {}
+    foreach period $periods {
+        set before [expr {$period eq "short" ? "" : "long_"}]
+        dict for {cell design} $designs {
+            set prefix [dict get $design prefix]
+            foreach order [orders $design] {
+                lappend result [dict create name $before${prefix}_$order host ${prefix}_$order \
+                    cell $cell kind cell period $period order $order]
+            }
+            set kit [dict get $design reference name]
+            lappend result [dict create name $before$kit host $kit cell $cell kind reference period $period order early]
+        }
+    }
+    dict for {cell design} $designs {
+        set kit [dict get $design reference name]_schematic
+        lappend result [dict create name $kit host $kit cell $cell kind schematic period short order early]
+    }
+    return $result
+}
+
+# Start of every cell's run of every period in ns, as a dict, and the end
+# of the last one. The cells run side by side, each period lasting as long as
+# the longest sequence, and a cell with a shorter one waits in precharge. Run
+# one after another, the cells took a third longer on the schematic at tt and
+# moved the adder's figures just as much.
+proc energy_bench::schedule {instances sequences} {
+    set periods [dict create]
+    foreach instance $instances {
+        dict set periods [dict get $instance cell] [dict get $instance period] 1
+    }
+    set offsets [dict create]
+    set stop 0.0
+    foreach period {short long} {
+        set longest 0.0
+        dict for {cell used} $periods {
+            if {[dict exists $used $period]} {
+                dict set offsets $cell $period $stop
+                set longest [expr {max($longest, [llength [dict get $sequences $cell]] * [time_of $period period])}]
+            }
+        }
+        set stop [expr {$stop + $longest}]
+    }
+    list $offsets $stop
 }
 
 proc energy_bench::ns {value} {
@@ -157,9 +246,8 @@ proc energy_bench::charge_measure {measuresName samplesName name source from to}
     lappend measures ".meas tran $name param='([lindex $ends 1] - [lindex $ends 0]) * 1e-12'"
 }
 
-# fa_1 as `signoff extract` wrote it for the build (make reference)
-proc energy_bench::extracted_reference {} {
-    variable reference
+# A kit cell as `signoff extract` wrote it for the build (make reference)
+proc energy_bench::extracted_reference {reference} {
     variable root
     set path [file join $root build extracted $reference.spice]
     if {![file readable $path]} {
@@ -174,10 +262,9 @@ proc energy_bench::extracted_reference {} {
     return $path
 }
 
-# Copy the kit's fa_1 subcircuit into the run folder, renamed with a
+# Copy a kit cell's subcircuit into the run folder, renamed with a
 # _schematic suffix so that it can sit beside the extracted one
-proc energy_bench::copy_reference {folder} {
-    variable reference
+proc energy_bench::copy_reference {folder reference} {
     global env
     set library [file join $env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
     set channel [open $library r]
@@ -207,53 +294,46 @@ proc energy_bench::copy_reference {folder} {
     return $path
 }
 
-# fa_1 netlists of the deck by kind: the build's extraction and the kit's
-# schematic copied into the folder
-proc energy_bench::references {folder} {
-    variable reference
-    dict create \
-        fa1 [list [extracted_reference] $reference] \
-        fa1_schematic [list [copy_reference $folder] ${reference}_schematic]
+# Netlist and subcircuit of every kit cell host: the build's extraction and
+# the kit's schematic copied into the folder
+proc energy_bench::references {folder designs} {
+    set result [dict create]
+    dict for {cell design} $designs {
+        set reference [dict get $design reference cell]
+        set kit [dict get $design reference name]
+        dict set result $kit [list [extracted_reference $reference] $reference]
+        dict set result ${kit}_schematic [list [copy_reference $folder $reference] ${reference}_schematic]
+    }
+    return $result
 }
 
-# Deck of one corner. References map each kind of reference instance to
-# its netlist and subcircuit. With pins, a zero-volt ammeter sits between
-# each driver and its input pin, and the pin charge is measured as well.
-proc energy_bench::write_deck {path header netlist references instances sequence vdd {pins 0}} {
-    variable cell
-    variable reference
+# Deck of one corner. References map each kit cell host to its netlist and
+# subcircuit. With pins, a zero-volt ammeter sits between each driver and
+# its input pin, and the pin charge is measured as well.
+proc energy_bench::write_deck {path header netlist references designs instances sequences vdd {pins 0}} {
     variable load
     variable largest_step
     variable long_solver
     set half [expr {$vdd / 2.0}]
-    set cycles [llength $sequence]
-    set all [lsearch -all $sequence *]
-
-    # periods in the order they run, each after the last
+    lassign [schedule $instances $sequences] offsets stop
     set periods {}
     foreach instance $instances {
         if {[dict get $instance period] ni $periods} {
             lappend periods [dict get $instance period]
         }
     }
-    set offsets [dict create]
-    set stop 0.0
-    foreach period $periods {
-        dict set offsets $period $stop
-        set stop [expr {$stop + $cycles * [time_of $period period]}]
-    }
 
-    # runs of each cell instance, by period
-    set cells [dict create]
+    # runs of each host, by period, hosts grouped by cell
+    set hosts [dict create]
     foreach instance $instances {
-        dict set cells [cell_of $instance] [dict get $instance period] $instance
+        dict set hosts [dict get $instance cell] [dict get $instance host] [dict get $instance period] $instance
     }
 
     set deck {}
-    lappend deck "* $cell energy balance beside $reference, $cycles cycles of each period"
+    lappend deck "* Energy balance of [join [dict keys $designs] " and "] beside their kit cells"
     lappend deck ".include \"$header\""
     lappend deck ".include \"$netlist\""
-    dict for {kind item} $references {
+    foreach item [dict values $references] {
         lappend deck ".include \"[lindex $item 0]\""
     }
     set solver [expr {"long" in $periods ? " $long_solver" : ""}]
@@ -265,98 +345,115 @@ proc energy_bench::write_deck {path header netlist references instances sequence
     lappend deck ".ends"
     lappend deck ""
 
-    # evaluate lines, ideal
-    foreach line {ec es} {
-        set points {}
-        foreach period $periods {
-            lappend points {*}[pulse_points $period [dict get $offsets $period] $all [time_of $period $line] 0 0 $vdd]
+    set saved {}
+    dict for {cell design} $designs {
+        if {![dict exists $hosts $cell]} {
+            error "energy: no instances of $cell"
         }
-        lappend deck "V[string toupper $line] $line 0 PWL(0 0 [join $points " "])"
-    }
-    set saved {v(ec) v(es)}
-    lappend deck ""
+        set prefix [dict get $design prefix]
+        set pairs [dict get $design pairs]
+        set sequence [dict get $sequences $cell]
+        set all [lsearch -all $sequence *]
 
-    # cells with their drivers, loads and supplies
-    dict for {name runs} $cells {
-        set kind [dict get [lindex [dict values $runs] 0] kind]
-        lappend deck "* $name"
-        lappend deck "VCELL_$name vpwr_$name 0 $vdd" {*}[integrator VCELL_$name]
-        lappend saved v(q_vcell_$name)
-        set nodes [dict create vgnd 0 vnb 0 vpb vpwr_$name vpwr vpwr_$name]
-
-        if {$kind eq "dpfa"} {
-            dict set nodes ec ec
-            dict set nodes es es
-            foreach pair $energy::pairs {
-                foreach rail [list ${pair}_t ${pair}_f] value {1 0} {
-                    set points {}
-                    dict for {period run} $runs {
-                        set rise [time_of $period [expr {[dict get $run order] eq "late_$pair" ? "late" : "valid"}]]
-                        set highs [lsearch -all [lmap symbol $sequence {expr {[energy::bit $symbol $pair] == $value}}] 1]
-                        lappend points {*}[pulse_points $period [dict get $offsets $period] $highs $rise [time_of $period spacer] $vdd 0]
-                    }
-                    set node ${rail}_$name
-                    set driven [expr {$pins ? "${node}_driver" : $node}]
-                    lappend deck "VIN_${name}_$rail in_$node 0 PWL(0 $vdd [join $points " "])"
-                    lappend deck "VDRV_${name}_$rail supply_$node 0 $vdd"
-                    lappend deck "XDRV_${name}_$rail in_$node $driven supply_$node sc16_energy_driver"
-                    if {$pins} {
-                        lappend deck "VPIN_${name}_$rail $driven $node 0" {*}[integrator VPIN_${name}_$rail]
-                        lappend saved v(q_vpin_${name}_$rail)
-                    }
-                    lappend deck {*}[integrator VDRV_${name}_$rail]
-                    lappend saved v(q_vdrv_${name}_$rail) v($node)
-                    dict set nodes $rail $node
-                }
+        # evaluate lines, ideal
+        dict for {clock time} [dict get $design evaluate] {
+            set points {}
+            dict for {period start} [dict get $offsets $cell] {
+                lappend points {*}[pulse_points $period $start $all [expr {$time + [time_of $period shift]}] 0 0 $vdd]
             }
-            foreach output $energy::outputs {
-                dict set nodes $output ${output}_$name
-                lappend deck "CLOAD_${name}_$output ${output}_$name 0 $load"
-                lappend saved v(${output}_$name)
-            }
-            lappend deck [instance_line $name $cell [ports $netlist $cell] $nodes]
-        } else {
-            lappend deck "VDRV_$name supply_$name 0 $vdd"
-            foreach pair $energy::pairs port {a b cin} {
-                set points {}
-                set last 0
-                dict for {period run} $runs {
-                    set bits [lmap symbol $sequence {energy::bit $symbol $pair}]
-                    lappend points {*}[level_points $period [dict get $offsets $period] $bits last $vdd 0]
-                }
-                lappend deck "VIN_${name}_$pair in_${pair}_$name 0 PWL(0 $vdd [join $points " "])"
-                lappend deck "XDRV_${name}_$pair in_${pair}_$name ${pair}_$name supply_$name sc16_energy_driver"
-                dict set nodes $port ${pair}_$name
-            }
-            foreach output {co s} port {cout sum} {
-                dict set nodes $port ${output}_$name
-                lappend deck "CLOAD_${name}_$output ${output}_$name 0 $load"
-                lappend saved v(${output}_$name)
-            }
-            if {![dict exists $references $kind]} {
-                error "energy: no netlist for the $kind instance"
-            }
-            lassign [dict get $references $kind] reference_netlist subckt
-            lappend deck [instance_line $name $subckt [ports $reference_netlist $subckt] $nodes]
+            lappend deck "V[string toupper $clock]_$prefix ${clock}_$prefix 0 PWL(0 0 [join $points " "])"
+            lappend saved v(${clock}_$prefix)
         }
         lappend deck ""
+
+        # cells with their drivers, loads and supplies
+        dict for {name runs} [dict get $hosts $cell] {
+            set kind [dict get [lindex [dict values $runs] 0] kind]
+            lappend deck "* $name"
+            lappend deck "VCELL_$name vpwr_$name 0 $vdd" {*}[integrator VCELL_$name]
+            lappend saved v(q_vcell_$name)
+            set nodes [dict create vgnd 0 vnb 0 vpb vpwr_$name vpwr vpwr_$name]
+
+            if {$kind eq "cell"} {
+                foreach clock [dict keys [dict get $design evaluate]] {
+                    dict set nodes $clock ${clock}_$prefix
+                }
+                foreach pair $pairs {
+                    foreach rail [dict get $design pair_rails $pair] value {1 0} {
+                        set points {}
+                        dict for {period run} $runs {
+                            set rise [time_of $period [expr {[dict get $run order] eq "late_$pair" ? "late" : "valid"}]]
+                            set highs [lsearch -all [lmap symbol $sequence {expr {[energy::bit $symbol $pair $pairs] == $value}}] 1]
+                            lappend points {*}[pulse_points $period [dict get $offsets $cell $period] $highs $rise [time_of $period spacer] $vdd 0]
+                        }
+                        set node ${rail}_$name
+                        set driven [expr {$pins ? "${node}_driver" : $node}]
+                        lappend deck "VIN_${name}_$rail in_$node 0 PWL(0 $vdd [join $points " "])"
+                        lappend deck "VDRV_${name}_$rail supply_$node 0 $vdd"
+                        lappend deck "XDRV_${name}_$rail in_$node $driven supply_$node sc16_energy_driver"
+                        if {$pins} {
+                            lappend deck "VPIN_${name}_$rail $driven $node 0" {*}[integrator VPIN_${name}_$rail]
+                            lappend saved v(q_vpin_${name}_$rail)
+                        }
+                        lappend deck {*}[integrator VDRV_${name}_$rail]
+                        lappend saved v(q_vdrv_${name}_$rail) v($node)
+                        dict set nodes $rail $node
+                    }
+                }
+                foreach output [dict get $design output_rails] {
+                    dict set nodes $output ${output}_$name
+                    lappend deck "CLOAD_${name}_$output ${output}_$name 0 $load"
+                    lappend saved v(${output}_$name)
+                }
+                lappend deck [instance_line $name $cell [ports $netlist $cell] $nodes]
+            } else {
+                lappend deck "VDRV_$name supply_$name 0 $vdd"
+                foreach pair $pairs {
+                    set points {}
+                    set last 0
+                    dict for {period run} $runs {
+                        set bits [lmap symbol $sequence {energy::bit $symbol $pair $pairs}]
+                        lappend points {*}[level_points $period [dict get $offsets $cell $period] $bits last $vdd 0]
+                    }
+                    lappend deck "VIN_${name}_$pair in_${pair}_$name 0 PWL(0 $vdd [join $points " "])"
+                    lappend deck "XDRV_${name}_$pair in_${pair}_$name ${pair}_$name supply_$name sc16_energy_driver"
+                    dict set nodes [dict get $design reference ports $pair] ${pair}_$name
+                }
+                foreach output [dict get $design outputs] {
+                    dict set nodes [dict get $design reference ports $output] ${output}_$name
+                    lappend deck "CLOAD_${name}_$output ${output}_$name 0 $load"
+                    lappend saved v(${output}_$name)
+                }
+                if {![dict exists $references $name]} {
+                    error "energy: no netlist for the $name instance"
+                }
+                lassign [dict get $references $name] reference_netlist subckt
+                lappend deck [instance_line $name $subckt [ports $reference_netlist $subckt] $nodes]
+            }
+            lappend deck ""
+        }
     }
 
     set measures {}
     set samples [dict create]
     foreach instance $instances {
         dict with instance {}
-        set host [cell_of $instance]
-        set offset [dict get $offsets $period]
+        set design [dict get $designs $cell]
+        set prefix [dict get $design prefix]
+        set pairs [dict get $design pairs]
+        set sequence [dict get $sequences $cell]
+        set cycles [llength $sequence]
+        set offset [dict get $offsets $cell $period]
         set length [time_of $period period]
+        set shift [time_of $period shift]
 
         # charge per cycle
         for {set cycle 1} {$cycle < $cycles} {incr cycle} {
             set start [expr {$offset + $cycle * $length}]
             set end [expr {$start + $length}]
             charge_measure measures samples [energy::cell_charge $name $cycle] VCELL_$host $start $end
-            if {$kind eq "dpfa"} {
-                foreach rail $energy::rails {
+            if {$kind eq "cell"} {
+                foreach rail [dict get $design rails] {
                     charge_measure measures samples [energy::driver_charge $name $rail $cycle] VDRV_${host}_$rail $start $end
                 }
             }
@@ -366,20 +463,20 @@ proc energy_bench::write_deck {path header netlist references instances sequence
         for {set cycle 0} {$cycle < $cycles} {incr cycle} {
             set start [expr {$offset + $cycle * $length}]
             set evaluated [ns [expr {$start + $length - 0.05}]]
-            if {$kind eq "dpfa"} {
-                foreach output $energy::outputs {
-                    set line [expr {[string match co* $output] ? "ec" : "es"}]
-                    set precharged [ns [expr {$start + [time_of $period $line] - 0.05}]]
+            if {$kind eq "cell"} {
+                foreach output [dict get $design output_rails] {
+                    set clock [dict get $design clock_of [string range $output 0 end-2]]
+                    set precharged [ns [expr {$start + [dict get $design evaluate $clock] + $shift - 0.05}]]
                     lappend measures ".meas tran [energy::precharged $name $output $cycle] find v(${output}_$host) at=$precharged"
                     lappend measures ".meas tran [energy::evaluated $name $output $cycle] find v(${output}_$host) at=$evaluated"
                 }
             } else {
-                foreach output {co s} {
+                foreach output [dict get $design outputs] {
                     lappend measures ".meas tran [energy::evaluated $name $output $cycle] find v(${output}_$host) at=$evaluated"
                 }
             }
         }
-        if {$kind ne "dpfa"} {
+        if {$kind ne "cell"} {
             continue
         }
 
@@ -389,12 +486,13 @@ proc energy_bench::write_deck {path header netlist references instances sequence
         for {set cycle 1} {$cycle < $cycles} {incr cycle} {
             set symbol [lindex $sequence $cycle]
             set start [expr {$offset + $cycle * $length}]
-            foreach output {co s} line {ec es} {
-                set from [ns [expr {$start + [time_of $period $line] - 0.1}]]
-                set target "v([energy::rising $symbol $output]_$host) val=$half td=$from rise=1"
-                lappend measures ".meas tran [energy::delay $name $line $output $cycle] trig v($line) val=$half td=$from rise=1 targ $target"
-                foreach pair $energy::pairs {
-                    set trigger "v([energy::rising $symbol $pair]_$host) val=$half td=[ns [expr {$start + $data_from}]] rise=1"
+            foreach output [dict get $design outputs] {
+                set line [dict get $design clock_of $output]
+                set from [ns [expr {$start + [dict get $design evaluate $line] + $shift - 0.1}]]
+                set target "v([energy::rising $symbol $output $design]_$host) val=$half td=$from rise=1"
+                lappend measures ".meas tran [energy::delay $name $line $output $cycle] trig v(${line}_$prefix) val=$half td=$from rise=1 targ $target"
+                foreach pair $pairs {
+                    set trigger "v([energy::rising $symbol $pair $design]_$host) val=$half td=[ns [expr {$start + $data_from}]] rise=1"
                     lappend measures ".meas tran [energy::delay $name $pair $output $cycle] trig $trigger targ $target"
                 }
             }
@@ -404,9 +502,9 @@ proc energy_bench::write_deck {path header netlist references instances sequence
         if {$pins} {
             for {set cycle 1} {$cycle < $cycles} {incr cycle} {
                 set start [expr {$offset + $cycle * $length}]
-                foreach pair $energy::pairs {
+                foreach pair $pairs {
                     set rise [time_of $period [expr {$order eq "late_$pair" ? "late" : "valid"}]]
-                    foreach rail [list ${pair}_t ${pair}_f] {
+                    foreach rail [dict get $design pair_rails $pair] {
                         charge_measure measures samples [energy::pin_charge $name $rail tail $cycle] VPIN_${host}_$rail \
                             $start [expr {$start + [time_of $period spacer]}]
                         charge_measure measures samples [energy::pin_charge $name $rail head $cycle] VPIN_${host}_$rail \
@@ -428,9 +526,7 @@ proc energy_bench::write_deck {path header netlist references instances sequence
     close $channel
 }
 
-proc energy_bench::main {} {
-    variable cell
-    variable reference
+proc energy_bench::main {arguments} {
     global env
     foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER SIGNOFF_PROCESS SIGNOFF_VDD PDK_ROOT} {
         if {![info exists env($name)] || $env($name) eq ""} {
@@ -443,43 +539,66 @@ proc energy_bench::main {} {
         error "energy: SIGNOFF_VDD '$vdd' is not a supply voltage"
     }
     set corner $env(SIGNOFF_CORNER)
+    set netlist [file normalize $env(SIGNOFF_NETLIST)]
 
-    set sequence [energy::sequence]
-    energy::check_sequence $sequence
-    set instances [instances $env(SIGNOFF_PROCESS)]
-    set references [references $folder]
+    set designs [dict create]
+    set sequences [dict create]
+    foreach cell [cells $netlist $arguments] {
+        set design [design $cell]
+        set count [llength [dict get $design pairs]]
+        set sequence [energy::sequence $count]
+        energy::check_sequence $sequence $count
+        dict set designs $cell $design
+        dict set sequences $cell $sequence
+    }
+    set instances [instances $designs $env(SIGNOFF_PROCESS)]
+    set references [references $folder $designs]
     write_deck [file join $folder energy.sp] [file normalize $env(SIGNOFF_HEADER)] \
-        [file normalize $env(SIGNOFF_NETLIST)] $references $instances $sequence $vdd
+        $netlist $references $designs $instances $sequences $vdd
 
     set started [clock seconds]
     set log [energy::run_ngspice $folder energy.sp]
     puts stderr "energy: ngspice took [expr {[clock seconds] - $started}] s at $corner"
-    set evaluated [energy::evaluate $log $instances $sequence $vdd]
-    set results [dict get $evaluated results]
+    set evaluated [energy::evaluate $log $designs $instances $sequences $vdd]
 
     set channel [open [file join $folder energy_table.md] w]
-    puts $channel "# $cell energy bench at $corner\n"
-    puts $channel [energy::table $instances $results $sequence]
+    puts $channel "# Energy bench at $corner\n"
+    puts $channel [energy::table $designs $instances [dict get $evaluated results] $sequences]
     close $channel
 
-    puts [energy::format_figures [printed $evaluated]]
+    puts [energy::format_figures [printed $designs $instances $evaluated]]
 }
 
 # every figure the bench prints, from the evaluated log
-proc energy_bench::printed {evaluated} {
+proc energy_bench::printed {designs instances evaluated} {
     set results [dict get $evaluated results]
     set figures [dict get $evaluated figures]
-    dict set figures dpfa_energy_fj [dict get $results early mean]
-    dict set figures fa1_energy_fj [dict get $results fa1 mean]
-    dict set figures fa1_schematic_energy_fj [dict get $results fa1_schematic mean]
-    dict for {rail charge} [dict get $results early charges] {
-        dict set figures dpfa_charge_${rail}_fc $charge
+    foreach instance $instances {
+        if {[dict get $instance period] ne "short"} {
+            continue
+        }
+        set design [dict get $designs [dict get $instance cell]]
+        set prefix [dict get $design prefix]
+        set kit [dict get $design reference name]
+        set item [dict get $results [dict get $instance name]]
+        switch -- [dict get $instance kind] {
+            cell {
+                if {[dict get $instance order] eq "early"} {
+                    dict set figures ${prefix}_energy_fj [dict get $item mean]
+                    dict for {rail charge} [dict get $item charges] {
+                        dict set figures ${prefix}_charge_${rail}_fc $charge
+                    }
+                }
+            }
+            reference { dict set figures ${kit}_energy_fj [dict get $item mean] }
+            schematic { dict set figures ${kit}_schematic_energy_fj [dict get $item mean] }
+        }
     }
     return $figures
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[catch {energy_bench::main} message]} {
+    if {[catch {energy_bench::main $argv} message]} {
         puts stderr $message
         exit 1
     }

@@ -1,34 +1,243 @@
-# Waveform figures of the sc16_dpfa_1 hold and evaluation benches
+# Waveform figures of the hold and evaluation benches of the precharge cells
 
 package provide hold 1.0
 source [file join [file dirname [file normalize [info script]]] energy_post.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] char cell.tcl]
 
-namespace eval hold {
-    variable orders {early late_a late_b late_ci}
-    variable dynamic {co {dco_t dco_f} s {ds_t ds_f}}
+namespace eval hold {}
 
-    # times within a cycle in ns, each cycle starts as EC and ES fall
-    variable timing [dict create \
-        short {period 6.0 spacer 0.2 valid 2.4 ec 3.0 late 3.15 es 3.6} \
-        long {period 1000.0 spacer 0.2 valid 498.8 ec 499.4 late 499.55 es 500.0}]
+# Bench view of a precharge cell from its description and the bench's own
+# settings (timing, late pairs and stage terms). Names are lower case, as
+# the deck's nodes. The dynamic node of output rail X_T is dx_t.
+proc hold::describe {description settings} {
+    set name [dict get $description name]
+    if {[dict get $description kind] ne "precharge"} {
+        error "hold: $name is not a precharge cell"
+    }
+    if {![regexp {^sc16_(\w+)_\d+$} $name -> prefix]} {
+        error "hold: cell name $name is not of the form sc16_NAME_N"
+    }
+    foreach key {timing late stage} {
+        if {![dict exists $settings $key]} {
+            error "hold: no $key in the settings of $name"
+        }
+    }
+
+    set pairs [dict create]
+    dict for {pair rails} [dict get $description pairs] {
+        if {[llength $rails] != 2} {
+            error "hold: pair $pair of $name has rails '$rails'"
+        }
+        dict set pairs [string tolower $pair] [string tolower $rails]
+    }
+    if {[dict size $pairs] == 0} {
+        error "hold: $name has no data pairs"
+    }
+
+    set outputs [dict create]
+    dict for {pin spec} [dict get $description outputs] {
+        if {![regexp {^(\w+)_([TF])$} $pin -> stem side]} {
+            error "hold: output $pin of $name is not a rail of a pair"
+        }
+        set output [string tolower $stem]
+        set clock [string tolower [dict get $spec clock]]
+        if {[dict exists $outputs $output clock] && [dict get $outputs $output clock] ne $clock} {
+            error "hold: the rails of $output of $name evaluate on different pins"
+        }
+        dict set outputs $output clock $clock
+        dict set outputs $output function [string tolower $side] [dict get $spec function]
+    }
+    dict for {output item} $outputs {
+        if {[dict size [dict get $item function]] != 2} {
+            error "hold: output $output of $name lacks a rail"
+        }
+        dict set outputs $output rails [list ${output}_t ${output}_f]
+        dict set outputs $output dynamic [list d${output}_t d${output}_f]
+    }
+
+    set orders early
+    foreach pair [dict get $settings late] {
+        if {![dict exists $pairs $pair]} {
+            error "hold: late pair $pair is not a pair of $name"
+        }
+        lappend orders late_$pair
+    }
+    foreach {term rule} [dict get $settings stage] {
+        lassign $rule output pattern
+        if {![dict exists $outputs $output]} {
+            error "hold: stage term $term of $name reads output $output, which it does not have"
+        }
+    }
+
+    set cell [dict create name $name prefix $prefix pairs $pairs outputs $outputs \
+        clocks [string tolower [dict get $description clocks]] \
+        timing [dict get $settings timing] orders $orders stage [dict get $settings stage]]
+    foreach segment [dict keys [dict get $settings timing]] {
+        foreach key [concat {period spacer valid late} [dict get $cell clocks]] {
+            time_of $cell $segment $key
+        }
+    }
+    foreach symbol [combinations $cell] {
+        foreach output [dict keys $outputs] {
+            rising $cell $symbol $output
+        }
+    }
+    return $cell
 }
 
-proc hold::time_of {segment name} {
-    variable timing
-    if {![dict exists $timing $segment $name]} {
-        error "hold: no time $name in segment $segment"
+proc hold::time_of {cell segment name} {
+    if {![dict exists $cell timing $segment $name]} {
+        error "hold: no time $name in segment $segment of [dict get $cell name]"
     }
-    dict get $timing $segment $name
+    dict get $cell timing $segment $name
+}
+
+# combinations as symbols, the first pair the highest bit (4A + 2B + CI)
+proc hold::combinations {cell} {
+    set count [expr {1 << [dict size [dict get $cell pairs]]}]
+    set result {}
+    for {set symbol 0} {$symbol < $count} {incr symbol} {
+        lappend result $symbol
+    }
+    return $result
+}
+
+proc hold::bit {cell symbol pair} {
+    set pairs [dict keys [dict get $cell pairs]]
+    set index [lsearch -exact $pairs $pair]
+    if {$index < 0} {
+        error "hold: no pair $pair in [dict get $cell name]"
+    }
+    expr {($symbol >> ([llength $pairs] - 1 - $index)) & 1}
+}
+
+proc hold::inputs {cell symbol} {
+    set text ""
+    foreach pair [dict keys [dict get $cell pairs]] {
+        append text [bit $cell $symbol $pair]
+    }
+    return $text
+}
+
+# Rising rail of a pair or output pair. An output pair must raise exactly
+# one rail for every combination, or the description is wrong.
+proc hold::rising {cell symbol signal} {
+    if {[dict exists $cell pairs $signal]} {
+        lassign [dict get $cell pairs $signal] true false
+        return [expr {[bit $cell $symbol $signal] ? $true : $false}]
+    }
+    if {![dict exists $cell outputs $signal]} {
+        error "hold: no pair or output $signal in [dict get $cell name]"
+    }
+    set levels [dict create]
+    dict for {pair rails} [dict get $cell pairs] {
+        set value [bit $cell $symbol $pair]
+        lassign $rails true false
+        dict set levels [string toupper $true] $value
+        dict set levels [string toupper $false] [expr {1 - $value}]
+    }
+    set up {}
+    foreach side {t f} {
+        if {[cell::evaluate [dict get $cell outputs $signal function $side] $levels]} {
+            lappend up ${signal}_$side
+        }
+    }
+    if {[llength $up] != 1} {
+        error "hold: [dict get $cell name] raises [expr {[llength $up] ? [join $up " and "] : "no rail"}] of $signal for [inputs $cell $symbol]"
+    }
+    return [lindex $up 0]
+}
+
+# held dynamic node and held output rail of an output pair
+proc hold::held_node {cell symbol output} {
+    lassign [dict get $cell outputs $output dynamic] true false
+    expr {[string match *_t [rising $cell $symbol $output]] ? $false : $true}
+}
+
+proc hold::held_rail {cell symbol output} {
+    lassign [dict get $cell outputs $output rails] true false
+    expr {[rising $cell $symbol $output] eq $true ? $false : $true}
+}
+
+# Every dynamic node must be a net of the cell's subcircuit. Magic keeps
+# the label names of the layout, so a missing name means a missing label.
+proc hold::check_dynamic {cell netlist} {
+    set name [dict get $cell name]
+    if {![file readable $netlist]} {
+        error "hold: no netlist $netlist"
+    }
+    set channel [open $netlist r]
+    set text [read $channel]
+    close $channel
+    regsub -all {\n\+} $text " " text
+    set inside 0
+    set nets {}
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*\.subckt\s+(\S+)} $line -> found]} {
+            set inside [string equal -nocase $found $name]
+            continue
+        }
+        if {$inside && [regexp -nocase {^\s*\.ends} $line]} {
+            break
+        }
+        if {$inside && [regexp -nocase {^\s*[xmrc]} $line]} {
+            foreach word [lrange [regexp -all -inline {\S+} $line] 1 end] {
+                if {[string first = $word] < 0} {
+                    lappend nets [string tolower $word]
+                }
+            }
+        }
+    }
+    if {!$inside && [llength $nets] == 0} {
+        error "hold: no subcircuit $name in $netlist"
+    }
+    dict for {output item} [dict get $cell outputs] {
+        foreach node [dict get $item dynamic] {
+            if {$node ni $nets} {
+                error "hold: $name in $netlist has no net $node, the dynamic node of [string toupper $output]"
+            }
+        }
+    }
+}
+
+# de Bruijn order over every combination, after a warm-up cycle (the last
+# symbol of the cyclic sequence), so every ordered pair is measured once
+proc hold::sequence {cell} {
+    set cyclic [energy::de_bruijn [llength [combinations $cell]] 2]
+    linsert $cyclic 0 [lindex $cyclic end]
+}
+
+proc hold::check_sequence {cell sequence} {
+    set symbols [combinations $cell]
+    set expected [expr {[llength $symbols] ** 2}]
+    set count [expr {[llength $sequence] - 1}]
+    if {$count != $expected} {
+        error "hold: $count transitions in the sequence, not $expected"
+    }
+    set seen [dict create]
+    for {set cycle 1} {$cycle <= $count} {incr cycle} {
+        set from [lindex $sequence [expr {$cycle - 1}]]
+        set to [lindex $sequence $cycle]
+        foreach symbol [list $from $to] {
+            if {$symbol ni $symbols} {
+                error "hold: '$symbol' is not an input combination of [dict get $cell name]"
+            }
+        }
+        if {[dict exists $seen "$from $to"]} {
+            error "hold: transition $from to $to appears twice"
+        }
+        dict set seen "$from $to" $cycle
+    }
 }
 
 # Cycles of a run, in order: {segment cycle start previous symbol}, start in
 # ns. Segments follow each other, each with its own warm-up symbol, which
 # is not measured.
-proc hold::cycles {segments} {
+proc hold::cycles {cell segments} {
     set result {}
     set offset 0.0
     foreach {segment sequence} $segments {
-        set length [time_of $segment period]
+        set length [time_of $cell $segment period]
         for {set cycle 1} {$cycle < [llength $sequence]} {incr cycle} {
             lappend result [list $segment $cycle [expr {$offset + $cycle * $length}] \
                 [lindex $sequence [expr {$cycle - 1}]] [lindex $sequence $cycle]]
@@ -38,24 +247,12 @@ proc hold::cycles {segments} {
     return $result
 }
 
-proc hold::stop_time {segments} {
+proc hold::stop_time {cell segments} {
     set stop 0.0
     foreach {segment sequence} $segments {
-        set stop [expr {$stop + [llength $sequence] * [time_of $segment period]}]
+        set stop [expr {$stop + [llength $sequence] * [time_of $cell $segment period]}]
     }
     return $stop
-}
-
-# held and evaluating sides of an output pair for an input combination
-proc hold::held_node {symbol output} {
-    variable dynamic
-    lassign [dict get $dynamic $output] true false
-    expr {[string match *_t [energy::rising $symbol $output]] ? $false : $true}
-}
-
-proc hold::held_rail {symbol output} {
-    set rising [energy::rising $symbol $output]
-    expr {[string match *_t $rising] ? "${output}_f" : "${output}_t"}
 }
 
 # wrdata columns, written with wr_singlescale and wr_vecnames
@@ -227,39 +424,41 @@ proc hold::recovery {times values from to events level what} {
     return $worst
 }
 
-# Figures of one cycle of one instance, times in s. Each output gets the
-# held node's recovery, lowest level and level at the end of the phase, the
-# held rail's highest level, and the evaluating rail's delays to half and
-# 0.9 of the supply from the edge that starts its evaluation.
-proc hold::cycle_figures {waves order cycle vdd} {
+# Figures of one cycle of one instance, times in s. Each output pair gets
+# the held node's recovery, lowest level and level at the end of the phase,
+# the held rail's highest level, and the evaluating rail's delays to half
+# and 0.9 of the supply from the edge that starts its evaluation. A late
+# pair starts the evaluation of every output pair whose evaluate pin rises
+# before it.
+proc hold::cycle_figures {cell waves order cycle vdd} {
     lassign $cycle segment number start previous symbol
     set times [dict get $waves time]
     set start [expr {$start * 1e-9}]
-    set end [expr {$start + [time_of $segment period] * 1e-9}]
+    set end [expr {$start + [time_of $cell $segment period] * 1e-9}]
     set half [expr {$vdd / 2.0}]
     set high [expr {0.9 * $vdd}]
-    set label "$order cycle $number of $segment ([energy::inputs $previous] to [energy::inputs $symbol])"
+    set label "$order cycle $number of $segment ([inputs $cell $previous] to [inputs $cell $symbol])"
 
-    set result [dict create segment $segment cycle $number order $order \
-        from [energy::inputs $previous] to [energy::inputs $symbol]]
-    foreach output {co s} line {ec es} {
-        set edge [expr {$start + ([time_of $segment $line] - 0.1) * 1e-9}]
+    set items [dict create]
+    dict for {output spec} [dict get $cell outputs] {
+        set line [dict get $spec clock]
+        set edge [expr {$start + ([time_of $cell $segment $line] - 0.1) * 1e-9}]
         set evaluate [rise_time $times [wave $waves v($line)] $edge $end $half "$line in $label"]
         set events [list $evaluate]
         set cause $evaluate
-        if {$output eq "co" && [string match late_* $order]} {
+        if {[string match late_* $order] && [time_of $cell $segment late] > [time_of $cell $segment $line]} {
             set pair [string range $order 5 end]
-            set rail [energy::rising $symbol $pair]
-            set edge [expr {$start + ([time_of $segment late] - 0.1) * 1e-9}]
+            set rail [rising $cell $symbol $pair]
+            set edge [expr {$start + ([time_of $cell $segment late] - 0.1) * 1e-9}]
             set arrival [rise_time $times [wave $waves v(${rail}_$order)] $edge $end $half "$rail in $label"]
             lappend events $arrival
             set cause [expr {max($cause, $arrival)}]
         }
 
-        set node [held_node $symbol $output]
+        set node [held_node $cell $symbol $output]
         set held [wave $waves v(x$order.$node)]
-        set rail [held_rail $symbol $output]
-        set rising [energy::rising $symbol $output]
+        set rail [held_rail $cell $symbol $output]
+        set rising [rising $cell $symbol $output]
         set evaluating [wave $waves v(${rising}_$order)]
         set item [dict create node $node \
             recovery [recovery $times $held $evaluate $end $events $high "$node in $label"] \
@@ -271,9 +470,10 @@ proc hold::cycle_figures {waves order cycle vdd} {
         if {[dict get $item glitch] >= $half} {
             error "hold: both rails of $output rise in $label"
         }
-        dict set result $output $item
+        dict set items $output $item
     }
-    return $result
+    dict create segment $segment cycle $number order $order \
+        from [inputs $cell $previous] to [inputs $cell $symbol] outputs $items
 }
 
 # Per dynamic node, the held cycle with the longest recovery, the lower held
@@ -281,8 +481,7 @@ proc hold::cycle_figures {waves order cycle vdd} {
 proc hold::worst_by_node {records} {
     set worst [dict create]
     foreach record $records {
-        foreach output {co s} {
-            set item [dict get $record $output]
+        dict for {output item} [dict get $record outputs] {
             set node [dict get $item node]
             if {[dict exists $worst $node]} {
                 set best [dict get $worst $node]
@@ -293,34 +492,50 @@ proc hold::worst_by_node {records} {
                     continue
                 }
             }
-            dict set worst $node [dict merge [dict remove $record co s] $item]
+            dict set worst $node [dict merge [dict remove $record outputs] $item]
         }
     }
     return $worst
 }
 
-# Figures of a whole run from the records of every cycle. tc is the slowest
-# carry from the late pair's rail, ts the slowest sum from ES, both to half
-# the supply.
-proc hold::figures {records} {
+# Stage time of a run in s: the sum of the cell's stage terms, each the
+# slowest delay to half the supply of one output pair over the cycles of
+# the matching orders, with the terms in ps as well
+proc hold::stage {cell records} {
+    set total 0.0
+    set terms [dict create]
+    foreach {term rule} [dict get $cell stage] {
+        lassign $rule output pattern
+        set slowest ""
+        foreach record $records {
+            if {![string match $pattern [dict get $record order]]} {
+                continue
+            }
+            set delay [dict get $record outputs $output half]
+            set slowest [expr {$slowest eq "" ? $delay : max($slowest, $delay)}]
+        }
+        if {$slowest eq ""} {
+            error "hold: no cycles of order $pattern, so $term is not measured"
+        }
+        set total [expr {$total + $slowest}]
+        dict set terms [dict get $cell prefix]_${term}_ps [expr {$slowest * 1e12}]
+    }
+    list $total $terms
+}
+
+# Figures of a whole run from the records of every cycle
+proc hold::figures {cell records} {
     if {[llength $records] == 0} {
         error "hold: no cycles measured"
     }
-    set tc ""
-    set ts 0.0
+    set prefix [dict get $cell prefix]
     set recovery 0.0
     set glitch ""
     set delay 0.0
     set held_end ""
     set lowest ""
     foreach record $records {
-        set carry [dict get $record co]
-        set sum [dict get $record s]
-        if {[string match late_* [dict get $record order]]} {
-            set tc [expr {$tc eq "" ? [dict get $carry half] : max($tc, [dict get $carry half])}]
-        }
-        set ts [expr {max($ts, [dict get $sum half])}]
-        foreach item [list $carry $sum] {
+        dict for {output item} [dict get $record outputs] {
             set recovery [expr {max($recovery, [dict get $item recovery])}]
             set glitch [expr {$glitch eq "" ? [dict get $item glitch] : max($glitch, [dict get $item glitch])}]
             set delay [expr {max($delay, [dict get $item high])}]
@@ -331,20 +546,16 @@ proc hold::figures {records} {
             }
         }
     }
-    if {$tc eq ""} {
-        error "hold: no late-pair cycles, so tc is not measured"
-    }
-    set stage [expr {$tc + $ts}]
+    lassign [stage $cell $records] total terms
     set result [dict create \
-        dpfa_recovery_over_stage [expr {$recovery / $stage}] \
-        dpfa_recovery_ps [expr {$recovery * 1e12}] \
-        dpfa_tc_ps [expr {$tc * 1e12}] \
-        dpfa_ts_ps [expr {$ts * 1e12}] \
-        dpfa_output_glitch_v $glitch \
-        dpfa_lowest_held_v $lowest \
-        dpfa_delay_ns [expr {$delay * 1e9}]]
+        ${prefix}_recovery_over_stage [expr {$recovery / $total}] \
+        ${prefix}_recovery_ps [expr {$recovery * 1e12}] \
+        ${prefix}_output_glitch_v $glitch \
+        ${prefix}_lowest_held_v $lowest \
+        ${prefix}_delay_ns [expr {$delay * 1e9}]]
+    set result [dict merge $result $terms]
     if {$held_end ne ""} {
-        dict set result dpfa_held_end_v $held_end
+        dict set result ${prefix}_held_end_v $held_end
     }
     return $result
 }

@@ -279,10 +279,16 @@ and hand calculation.
        the B and CI pairs between its blocks (section L).
    * - E3
      - No input row for ``sc16_dpand2_1``, whose operand pairs each drive
-       four gates in the block.
+       four gates in the block. A 2.1 fC pin skew becomes about 15 fJ for
+       each operand bit that is 1.
      - serious
-     - Locked row ``dpand2_input_spread``.
-     - ``sc16_dpand2_1`` is not drawn yet (``sc16:spec:dpand2_input_spread*``).
+     - Locked row ``dpand2_input_spread``. Each rail of a pair drives as many
+       gates as its partner, and both pairs swap their li1 levels on the
+       axis of the cell (``doc/sc16_dpand2_1.md``).
+     - Energy bench, ``dpand2_input_spread_pct``: 2.27 to 2.31 % over the
+       corners, missed (``sc16:spec:dpand2_input_spread*``), against 0.45 to
+       0.64 % on the schematic. The capacitance table puts A_T 0.13 fF and
+       B_T 0.14 fF above their partners, about 0.24 fC at 1.8 V.
    * - E4
      - Charge per cycle cannot see data-dependent current timing. EC to CO
        spreads over 26 ps on the base network.

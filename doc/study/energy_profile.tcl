@@ -19,6 +19,13 @@ namespace eval profile {
     }
 }
 
+# the adder alone, as the bench describes it
+proc profile::adder {} {
+    set design [energy_bench::design sc16_dpfa_1]
+    set count [llength [dict get $design pairs]]
+    list [dict create sc16_dpfa_1 $design] [dict create sc16_dpfa_1 [energy::sequence $count]]
+}
+
 # The bench's own deck for a process. The models come in by .lib, where the
 # sign-off writes its own header.
 proc profile::base_deck {folder process temperature} {
@@ -27,8 +34,10 @@ proc profile::base_deck {folder process temperature} {
     set header [file join $folder header.spice]
     energy::write_header $header $process $temperature
     set path [file join $folder energy.sp]
+    lassign [adder] designs sequences
     energy_bench::write_deck $path $header [file join $root build extracted sc16_dpfa_1.spice] \
-        [energy_bench::references $folder] [energy_bench::instances $process] [energy::sequence] 1.8
+        [energy_bench::references $folder $designs] $designs [energy_bench::instances $designs $process] \
+        $sequences 1.8
     set channel [open $path r]
     set text [read $channel]
     close $channel
@@ -122,8 +131,10 @@ proc profile::figures {log process} {
     set channel [open $path w]
     puts $channel [string range $text 0 $cut]
     close $channel
-    set evaluated [energy::evaluate $path [energy_bench::instances $process] [energy::sequence] 1.8]
-    energy_bench::printed $evaluated
+    lassign [adder] designs sequences
+    set instances [energy_bench::instances $designs $process]
+    set evaluated [energy::evaluate $path $designs $instances $sequences 1.8]
+    energy_bench::printed $designs $instances $evaluated
 }
 
 # All variants at once, one ngspice thread each. Figures are compared with

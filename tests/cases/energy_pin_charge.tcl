@@ -1,17 +1,20 @@
 #!/usr/bin/env tclsh
 # Driver-supply charge of the energy bench against the charge through each input pin
-# usage: tclsh tests/cases/energy_pin_charge.tcl NETLIST FOLDER ?CORNER?
+# usage: tclsh tests/cases/energy_pin_charge.tcl NETLIST FOLDER ?CORNER? ?CELL?
 
 set root [file normalize [file join [file dirname [info script]] .. ..]]
 source [file join $root bench energy.tcl]
 
-lassign $argv netlist folder corner
+lassign $argv netlist folder corner cell
 if {$folder eq ""} {
-    puts stderr "usage: tclsh tests/cases/energy_pin_charge.tcl NETLIST FOLDER ?CORNER?"
+    puts stderr "usage: tclsh tests/cases/energy_pin_charge.tcl NETLIST FOLDER ?CORNER? ?CELL?"
     exit 2
 }
 if {$corner eq ""} {
     set corner tt
+}
+if {$cell eq ""} {
+    set cell sc16_dpfa_1
 }
 set netlist [file normalize $netlist]
 set folder [file normalize $folder]
@@ -22,10 +25,12 @@ set header [file join $folder header.spice]
 energy::write_header $header $corner 25
 
 # early order only, with an ammeter in front of every input pin
-set sequence [energy::sequence]
-set instances [list [dict create name early kind dpfa period short order early]]
+set design [energy_bench::design $cell]
+set pairs [dict get $design pairs]
+set sequence [energy::sequence [llength $pairs]]
+set instances [list [dict create name early host early cell $cell kind cell period short order early]]
 energy_bench::write_deck [file join $folder pins.sp] $header $netlist \
-    [dict create] $instances $sequence $vdd 1
+    [dict create] [dict create $cell $design] $instances [dict create $cell $sequence] $vdd 1
 set values [stats::read_measures [energy::run_ngspice $folder pins.sp]]
 
 # The driver supply gives the pin current only while its rail is high, which
@@ -35,15 +40,15 @@ set values [stats::read_measures [energy::run_ngspice $folder pins.sp]]
 set own [dict create]
 set driver_sums {}
 set pin_sums {}
-for {set cycle 1} {$cycle <= $energy::transitions} {incr cycle} {
+for {set cycle 1} {$cycle <= [dict get $design transitions]} {incr cycle} {
     set before [lindex $sequence [expr {$cycle - 1}]]
     set now [lindex $sequence $cycle]
     set driver_sum 0.0
     set pin_sum 0.0
-    foreach pair $energy::pairs {
-        foreach rail [list ${pair}_t ${pair}_f] value {1 0} {
-            set fell [expr {[energy::bit $before $pair] == $value}]
-            set rose [expr {[energy::bit $now $pair] == $value}]
+    foreach pair $pairs {
+        foreach rail [dict get $design pair_rails $pair] value {1 0} {
+            set fell [expr {[energy::bit $before $pair $pairs] == $value}]
+            set rose [expr {[energy::bit $now $pair $pairs] == $value}]
             set driver [expr {-1e15 * [dict get $values [energy::driver_charge early $rail $cycle]]}]
             set pin 0.0
             if {$fell} {
@@ -73,4 +78,4 @@ puts [format "driver_spread_fj = %.4f" [energy::spread $driver_sums]]
 puts [format "pin_spread_fj = %.4f" [energy::spread $pin_sums]]
 set differences [lmap driver $driver_sums pin $pin_sums {expr {$driver - $pin}}]
 puts [format "difference_spread_fj = %.4f" [energy::spread $differences]]
-puts [format "bench_spread_fj = %.4f" [energy::spread [energy::input_energies $values early $vdd]]]
+puts [format "bench_spread_fj = %.4f" [energy::spread [energy::input_energies $design $values early $vdd]]]
