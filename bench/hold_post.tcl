@@ -203,31 +203,11 @@ proc hold::check_dynamic {cell netlist} {
 # de Bruijn order over every combination, after a warm-up cycle (the last
 # symbol of the cyclic sequence), so every ordered pair is measured once
 proc hold::sequence {cell} {
-    set cyclic [energy::de_bruijn [llength [combinations $cell]] 2]
-    linsert $cyclic 0 [lindex $cyclic end]
+    energy::sequence [dict size [dict get $cell pairs]]
 }
 
 proc hold::check_sequence {cell sequence} {
-    set symbols [combinations $cell]
-    set expected [expr {[llength $symbols] ** 2}]
-    set count [expr {[llength $sequence] - 1}]
-    if {$count != $expected} {
-        error "hold: $count transitions in the sequence, not $expected"
-    }
-    set seen [dict create]
-    for {set cycle 1} {$cycle <= $count} {incr cycle} {
-        set from [lindex $sequence [expr {$cycle - 1}]]
-        set to [lindex $sequence $cycle]
-        foreach symbol [list $from $to] {
-            if {$symbol ni $symbols} {
-                error "hold: '$symbol' is not an input combination of [dict get $cell name]"
-            }
-        }
-        if {[dict exists $seen "$from $to"]} {
-            error "hold: transition $from to $to appears twice"
-        }
-        dict set seen "$from $to" $cycle
-    }
+    energy::check_sequence $sequence [dict size [dict get $cell pairs]]
 }
 
 # Cycles of a run, in order: {segment cycle start previous symbol}, start in

@@ -60,12 +60,13 @@ its CI pair valid, whose A and B pins take the timed output pairs of one
 line, two to a receiver. Outputs that are not timed carry the total of the
 A_F pin in `doc/sc16_dpfa_1_captable.md` as a capacitor instead.
 
-The inverters are `sc16_chain_inv` in `bench/chain_inverter.cdl`, a stand-in
-until `sc16_inv_2` exists. It has the device sizes of
-`sky130_fd_sc_hd__inv_2` (two pfet_01v8 1.0/0.15 and two nfet_01v8
-0.65/0.15 in parallel), with the standard-threshold pFETs of the library
-where the kit cell uses hvt ones. The bench is to move to `sc16_inv_2`
-when that cell is extracted.
+The inverters are `sc16_chain_inv` in `bench/chain_inverter.cdl`, a
+schematic stand-in. It has the device sizes of `sky130_fd_sc_hd__inv_2` (two
+pfet_01v8 1.0/0.15 and two nfet_01v8 0.65/0.15 in parallel), with the
+standard-threshold pFETs of the library where the kit cell uses hvt ones.
+`sc16_inv_2` is drawn with the same devices (`doc/sc16_inv_2.md`), but the
+bench has not moved to its extraction yet, so the chain figures leave out
+the inverter's own wiring (1.08 fF on A by its extraction).
 
 ### Wire estimate
 

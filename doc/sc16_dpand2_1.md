@@ -96,3 +96,60 @@ upper rail a larger coupling to VPB.
 
 Extraction gives the capacitance table `doc/sc16_dpand2_1_captable.md`
 (`make captable`).
+
+## Results
+
+The energy, hold and evaluation benches serve this cell from its
+description (`doc/energy_bench.md`, `doc/hold_bench.md`), beside
+`sky130_fd_sc_hd__and2_1` on the energy bench, whose single-rail inputs step
+through the same 16 ordered transitions. Figures of the extracted cell are
+from the sign-off run of commit 1ba524f. The schematic figures are from
+`signoff sim signoff/sc16.toml energy --schematic` with the bench of the
+same commit.
+
+| figure | tt 25 C | ss 125 C | ff 125 C | limit |
+|---|---|---|---|---|
+| NED, extracted (%) | 2.48 | 2.37 | 2.48 | 3 |
+| NSD, extracted (%) | 0.66 | 0.63 | 0.66 | 1 |
+| input spread, extracted (%) | 2.31 | 2.27 | 2.30 | 1, missed |
+| NED / NSD, schematic (%) | 0.04 / 0.01 | 0.06 / 0.02 | 0.13 / 0.04 | |
+| input spread, schematic (%) | 0.64 | 0.45 | 0.53 | |
+| energy per cycle (fJ) | 114.7 | 119.6 | 119.4 | |
+| and2_1 NED / NSD, extracted (%) | 105.2 / 147.0 | 105.2 / 146.0 | 105.6 / 145.5 | |
+| and2_1 energy per input step (fJ) | 10.3 | 10.4 | 10.4 | |
+| E to X spread over the transitions (ps) | 23.8 | 38.6 | 24.4 | |
+
+The input spread is missed. Within the early order at tt the drivers of the
+four input rails spread by 2.2 fJ, against 114.7 fJ for the cell. The rails
+of each pair are matched to 0.14 fF, and the drivers' mean charges differ by
+0.09 fC on A and 0.13 fC on B, which points to the charge of each rail
+depending on the other operand (review case E1) rather than to a skew of
+one pin. Each A rail drives four gates, each B rail one, and every
+met1 link crosses all four lines.
+
+| hold and evaluation | figure | limit |
+|---|---|---|
+| recovery after the worst charge sharing, ff 125 C | 0 ps (held node never below 0.9 VDD) | at most 1 stage |
+| lowest held node, ff 125 C (V) | 1.695 | |
+| held output glitch, ff 125 C (V) | 0.0095 | |
+| held node after a 500 ns evaluate phase, ff 125 C (V) | 1.796 | |
+| E to the evaluating rail at 0.9 VDD, ss -40 C / ss 125 C (ns) | 0.500 / 0.545 | 1 |
+
+Beside the kit cell, from `tclsh char/kit_report.tcl tt_025C_1v80` at
+commit 1ba524f (tt, 100 ps input slew, 10 fF):
+
+| figure | sc16_dpand2_1 | sky130_fd_sc_hd__and2_1 |
+|---|---|---|
+| width x height (um) | 12.42 x 5.44 | 2.30 x 2.72 |
+| area (um2) | 67.56 | 6.26 |
+| delay, rising rail (ps) | 298 (E to rail) | 189 (input to X) |
+| delay, falling rail (ps) | 272 (E falling to spacer) | 213 (input to X) |
+| energy per operation (fJ) | 115.7 (one cycle) | 10.0 (mean of 16 input steps) |
+
+## Dual-rail zero
+
+`tests/dpand2_zero.test` ties the cell as `a AND (NOT a)` and runs it on the
+extraction at tt, 25 C, 1.8 V with 10 fF on each rail while a takes 0 and 1:
+both rails stay low in every precharge, X_F rises and X_T stays low in every
+evaluation. A planted tie that computes `a AND a` must fail the same check
+in the cycles where a is 1.
