@@ -126,9 +126,8 @@ drives one evaluate line of the 4x4 block. The line is about 82 to 95 fF
 10 fF in the middle, so that the side-state search and the Verilog look-up
 stay on a grid point. The cell is then run on that axis, each of its tables
 carries its own `index_1` and `index_2`, and `max_capacitance` is the last
-point. The description of `sc16_inv_2` does not give such an axis yet, so
-its Liberty stops at 40 fF and OpenSTA will report the line as a
-`max_capacitance` violation until it does.
+point. The description of `sc16_inv_2` gives that axis, so its tables and
+its `max_capacitance` run to 120 fF and a full line lies inside them.
 
 While a layout is still being drawn, the characteriser can be run on a
 stand-in netlist made from the schematic:
@@ -163,7 +162,8 @@ rise and one fall of A, which is what a line costs in every cycle of the
 block.
 
 The figures below are from `CHAR_WORKERS=3 tclsh char/kit_report.tcl
-tt_025C_1v80` on the extractions of the first drawn layouts of both cells.
+tt_025C_1v80` on the extractions of the first drawn layouts of both cells,
+and the report gave the same figures at commit 1ba524f.
 
 | figure at tt 25 C | sc16_dpand2_1 | sky130_fd_sc_hd__and2_1 |
 |---|---|---|
