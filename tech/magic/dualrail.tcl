@@ -20,7 +20,8 @@
 #   joins         input line and the output net that drives it
 #   input_level   li1 level of each input line
 #   data_inputs   lines across the whole cell; local_inputs run between their gates
-#   twisted       pairs whose rails swap levels in twist_block
+#   twisted       pairs whose rails swap levels in twist_block, on its axis
+#                 where twist_place is axis
 #   mirror        false-rail name of each true-rail net
 #   blocks        devices, tracks and output group of each block
 
