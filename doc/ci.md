@@ -9,7 +9,7 @@ when a stage fails, and then the open items of `signoff/pending`.
 | stage | what runs | workers |
 |---|---|---|
 | install | Debian packages (tcl, tcllib, make, patch) where missing, the tool checks, the KLayout Python module | one |
-| build | `make -j all`: GDS, LEF and DRC reports from Magic, the redrawn layouts, `signoff extract` of our cells and of fa_1, buf_2 and inv_2, the capacitance table, Liberty at three corners, Verilog | `JOBS`; the characteriser runs one ngspice per core (`CHAR_WORKERS`) and one corner at a time |
+| build | `make -j all`: GDS, LEF and DRC reports from Magic, the redrawn layouts, `signoff extract` of our cells and of fa_1, buf_2, inv_2 and and2_1, the capacitance tables, Liberty at three corners, Verilog | `JOBS`; the characteriser runs one ngspice per core (`CHAR_WORKERS`) and one corner at a time |
 | unit | `tests/all.tcl`: every suite in its own `tclsh`, output in `build/tests/`, then the known misses | `TEST_WORKERS` |
 | benches | the evaluate-chain bench, twelve ngspice runs | `CHAIN_WORKERS` |
 | block | `make probe`: the block flow on the routing probe and its check (`doc/block_flow.md`) | `BLOCK_THREADS` OpenROAD threads |
@@ -35,6 +35,8 @@ cores used `taskset -c 0,1`.
 | after, df63527, `.ci/run`, alone on the machine | 8 | 1 | 290 | 160 | 91 | | 682 | 1224 |
 | li1 and met1 cells, 5f4cd7c, `.ci/run`, alone on the machine | 2 | 1 | 955 | 448 | 381 | 396 | 1783 | 3964 |
 | the same, with a fault run on three other cores | 2 | 1 | 1086 | 498 | 658 | 462 | 1735 | 4440 |
+| sc16_dpand2_1 and sc16_inv_2 added, 2141ace, `.ci/run`, beside a second `.ci/run` on cores 2 and 3 | 2 | 1 | 1052 | 577 | 364 | 287 | 2430 | 4711 |
+| the same cells, 6d63ac8, `.ci/run` on cores 2 and 3, beside the run above | 2 | 0 | 1077 | 527 | 331 | 311 | 2489 | 4735 |
 
 The runs of b128737 had no stage timer, so its stages were run by hand
 (`make all`, `make unit`, `make chain` and `make signoff`, one after the
@@ -69,6 +71,16 @@ the faults 1010 s, against a sign-off of 1062 s in all before. The run beside
 a fault run on three other cores, whose processes were not kept off cores 0
 and 1, took 74.0 minutes.
 
+With sc16_dpand2_1 and sc16_inv_2 the run on two cores takes 78.5 minutes,
+12.5 minutes more than before. It ran beside a run of the next commit
+pinned to cores 2 and 3, which took 78.9 minutes, so both are somewhat
+slower than a run alone. The sign-off grew by 647 s: its spec check took 1098 s, with the
+energy bench at 321, 289 and 586 s at tt, ss 125 C and ff 125 C now that
+both cells share its deck, and the faults 1489 s, where the extra-met1
+fault runs that bench again at every corner. The build grew by 97 s (the
+characterisation of the two cells) and the unit stage by 129 s (the dual-rail
+zero test and the new cases of the benches and the characteriser).
+
 ## Where the time goes
 
 On two cores the sign-off takes about half of the run. Inside it the energy
@@ -85,15 +97,16 @@ still to come, from the present costs of like parts:
 
 | part | minutes on two cores | from |
 |---|---|---|
-| the library as it stands (three cells, benches, routing probe, four faults) | 66 | the run of 5f4cd7c above, alone on two cores |
-| sc16_dpand2_1 and sc16_inv_2: characterisation, energy, hold and evaluation benches, their checks | 6 | about half of the adder's characterisation and a quarter of its energy bench |
+| the library as it stands (five cells, benches, routing probe, four faults) | 78.5 | the run of 2141ace above, on two cores beside another run |
 | the 4x4 block flow, its routed check and the Icarus test | 9 | the probe's pin access of 6.5 minutes, which the block shares; DRC and LVS of the block |
 | block timing bench at tt and ss 125 C and the shorted-stage fault | 12 | 6 CPU-minutes a corner (the plan's budget), twice for the fault |
 | step 6 cells and the second block | 8 | five small cells and one precharge cell like sc16_dpand2_1 |
-| total | 101 | |
+| total | 107.5 | |
 
-The library as it stands already ends 6 minutes past the 60 on two quiet
-cores, and the plan about 41 minutes past. So the plan does not fit. The largest single item left is the block timing bench with
+The library as it stands already ends 18.5 minutes past the 60 on two
+cores, and the plan about 47 minutes past. The two new cells cost 12.5
+minutes where 6 were planned, because the energy bench now carries both
+cells in every run, also in the extra-met1 fault. So the plan does not fit. The largest single item left is the block timing bench with
 its fault. Where the budget is short, the places to look are the fault
 runs, which repeat the energy bench at all three corners for the extra-met1
 fault, the 5 x 5 characterisation of the adder, which is most of the
