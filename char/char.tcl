@@ -32,30 +32,21 @@ proc char::levels_of {description state} {
 
 # Run builders. Times are in ns; every run starts from the operating point
 # of its initial levels.
-proc char::evaluate_run {description output state slew load} {
-    variable start
-    variable settle
-    set clock [dict get $description outputs $output clock]
-    set edge [list $start $slew 1]
-    dict create levels [levels_of $description $state] edges [dict create $clock [list $edge]] \
-        load_pf $load stop_ns [expr {$start + [spice::ramp $slew] + $settle}] \
-        vectors [list "v($clock)" "v($output)" "i(vVPWR)"] \
-        measure [dict create kind rise input $clock output $output edge $start slew $slew load $load]
-}
 
+# The evaluate pin rises and falls once with the same transition, so one run
+# times the evaluate arc and the precharge reset of the output.
 proc char::precharge_run {description output state slew load} {
     variable start
     variable settle
-    variable slews
-    variable middle
     set clock [dict get $description outputs $output clock]
-    set rise [lindex $slews $middle]
-    set fall_start [expr {$start + [spice::ramp $rise] + $settle}]
-    set edges [list [list $start $rise 1] [list $fall_start $slew 0]]
+    set fall_start [expr {$start + [spice::ramp $slew] + $settle}]
+    set edges [list [list $start $slew 1] [list $fall_start $slew 0]]
+    set rise [dict create kind rise input $clock output $output edge $start until $fall_start slew $slew load $load]
+    set fall [dict create kind fall input $clock output $output edge $fall_start slew $slew load $load]
     dict create levels [levels_of $description $state] edges [dict create $clock $edges] \
         load_pf $load stop_ns [expr {$fall_start + [spice::ramp $slew] + $settle}] \
         vectors [list "v($clock)" "v($output)" "i(vVPWR)"] \
-        measure [dict create kind fall input $clock output $output edge $fall_start slew $slew load $load]
+        measure [dict create kind cycle rise $rise fall $fall]
 }
 
 proc char::data_run {description output pin state slew load} {
@@ -271,11 +262,14 @@ proc char::measure {context run waves} {
             set last [expr {$direction eq "rise" ? $spice::high : $spice::low}]
             set t_first [spice::cross $times $output [expr {$first * $vdd}] $direction $edge]
             set t_last [spice::cross $times $output [expr {$last * $vdd}] $direction $edge]
-            set end [lindex $times end]
-            if {abs([lindex $output end] - ($direction eq "rise" ? $vdd : 0.0)) > 0.1 * $vdd} {
-                error "[dict get $measure output] ends at [format %.3f [lindex $output end]] V"
+
+            # window up to the next edge of the run, else its end
+            set end [expr {[dict exists $measure until] ? [dict get $measure until] * 1e-9 : [lindex $times end]}]
+            set settled [spice::value_at $times $output $end]
+            if {abs($settled - ($direction eq "rise" ? $vdd : 0.0)) > 0.1 * $vdd} {
+                error "[dict get $measure output] ends at [format %.3f $settled] V"
             }
-            set leakage [spice::tail_mean $times $power_current 0.2e-9]
+            set leakage [expr {[spice::integral $times $power_current [expr {$end - 0.2e-9}] $end] / 0.2e-9}]
             set charge [expr {[spice::integral $times $power_current $edge $end] - $leakage * ($end - $edge)}]
             set energy [expr {$charge * $vdd}]
             if {$direction eq "rise"} {
@@ -283,6 +277,13 @@ proc char::measure {context run waves} {
             }
             return [dict create delay [expr {($half - $input_half) * 1e9}] \
                 transition [expr {($t_last - $t_first) * 1e9}] energy [expr {$energy * 1e12}]]
+        }
+        cycle {
+            set result [dict create]
+            foreach edge {rise fall} {
+                dict set result $edge [measure $context [dict replace $run measure [dict get $measure $edge]] $waves]
+            }
+            return $result
         }
         toggle {
             set input [wave $waves [dict get $measure input]]
@@ -380,9 +381,18 @@ proc char::arcs {description} {
 proc char::arc_run {description arc state slew load} {
     set output [dict get $arc output]
     switch -- [dict get $arc type] {
-        rising_edge {return [evaluate_run $description $output $state $slew $load]}
-        falling_edge {return [precharge_run $description $output $state $slew $load]}
+        rising_edge - falling_edge {return [precharge_run $description $output $state $slew $load]}
         combinational {return [data_run $description $output [dict get $arc related] $state $slew $load]}
+    }
+    error "unknown arc type [dict get $arc type]"
+}
+
+# figures of an arc from the result of its run
+proc char::arc_figures {arc result} {
+    switch -- [dict get $arc type] {
+        rising_edge {return [dict get $result rise]}
+        falling_edge {return [dict get $result fall]}
+        combinational {return $result}
     }
     error "unknown arc type [dict get $arc type]"
 }
@@ -399,6 +409,50 @@ proc char::slowest {delays} {
         }
     }
     return $best
+}
+
+# Tables of an arc from the runs of its side states, each a list of results
+# over the grid, slews outer and loads inner. At every point the slowest state
+# gives the delay, and its run the transition. The energy table is that of
+# the state that is slowest at the middle point, which comes back too: the
+# states' energies differ by up to eight times (a data rail can fire both
+# outputs when the other evaluate pin is high), and a table that jumps
+# between them where the slowest state changes would model no operation. The
+# prefix picks an edge of a toggle run (rise_ or fall_).
+proc char::worst_tables {states grids prefix} {
+    variable slews
+    variable loads
+    variable middle
+    if {[llength $states] != [llength $grids]} {
+        error "[llength $grids] grids of runs for [llength $states] side states"
+    }
+    set points [expr {[llength $slews] * [llength $loads]}]
+    foreach grid $grids {
+        if {[llength $grid] != $points} {
+            error "[llength $grid] runs in a grid of $points points"
+        }
+    }
+    set chosen {}
+    for {set point 0} {$point < $points} {incr point} {
+        lappend chosen [slowest [lmap grid $grids {dict get [lindex $grid $point] ${prefix}delay}]]
+    }
+    set reference [lindex $chosen [expr {$middle * [llength $loads] + $middle}]]
+    set tables [dict create state [lindex $states $reference]]
+    foreach kind {delay transition energy} {
+        set table {}
+        set point 0
+        foreach slew $slews {
+            set row {}
+            foreach load $loads {
+                set state [expr {$kind eq "energy" ? $reference : [lindex $chosen $point]}]
+                lappend row [dict get [lindex $grids $state $point] $prefix$kind]
+                incr point
+            }
+            lappend table $row
+        }
+        dict set tables $kind $table
+    }
+    return $tables
 }
 
 # States of a pin's charge: precharge first, then evaluating with every
@@ -442,19 +496,28 @@ proc char::mean {values} {
 proc char::precharge_cell {context} {
     variable slews
     variable loads
-    variable middle
     set description [dict get $context description]
-    set slew [lindex $slews $middle]
-    set load [lindex $loads $middle]
 
-    # side states at the middle point, capacitance and leakage
+    # every arc in every side state at every point; the evaluate and reset
+    # arcs of an output share their runs
     set arcs [arcs $description]
     set runs {}
+    set first [dict create]
     foreach arc $arcs {
+        set key [list [dict get $arc output] [dict get $arc related]]
+        if {[dict exists $first $key]} continue
+        dict set first $key [llength $runs]
         foreach state [dict get $arc states] {
-            lappend runs [arc_run $description $arc $state $slew $load]
+            foreach slew $slews {
+                foreach load $loads {
+                    lappend runs [arc_run $description $arc $state $slew $load]
+                }
+            }
         }
     }
+    set table_runs [llength $runs]
+
+    # capacitance and leakage
     set capacitance_pins {}
     foreach pin [cell::input_pins $description] {
         foreach state [capacitance_states $description $pin] {
@@ -468,15 +531,23 @@ proc char::precharge_cell {context} {
     }
     set results [simulate $context $runs]
 
-    set index 0
-    set chosen {}
+    set timed {}
     foreach arc $arcs {
-        set count [llength [dict get $arc states]]
-        set delays [lmap result [lrange $results $index [expr {$index + $count - 1}]] {dict get $result delay}]
-        dict set arc state [lindex [dict get $arc states] [slowest $delays]]
-        lappend chosen $arc
-        incr index $count
+        set index [dict get $first [list [dict get $arc output] [dict get $arc related]]]
+        set grids {}
+        foreach state [dict get $arc states] {
+            set grid {}
+            foreach slew $slews {
+                foreach load $loads {
+                    lappend grid [arc_figures $arc [lindex $results $index]]
+                    incr index
+                }
+            }
+            lappend grids $grid
+        }
+        lappend timed [dict merge $arc [worst_tables [dict get $arc states] $grids {}]]
     }
+    set index $table_runs
     set pins [dict create]
     foreach pin $capacitance_pins {
         dict lappend pins $pin [lindex $results $index]
@@ -486,43 +557,6 @@ proc char::precharge_cell {context} {
     foreach state $leakage_states {
         lappend leakage [dict get [lindex $results $index] leakage]
         incr index
-    }
-
-    # tables of every arc
-    set runs {}
-    foreach arc $chosen {
-        foreach slew $slews {
-            foreach load $loads {
-                lappend runs [arc_run $description $arc [dict get $arc state] $slew $load]
-            }
-        }
-    }
-    set results [simulate $context $runs]
-    set index 0
-    set timed {}
-    foreach arc $chosen {
-        set delay {}
-        set transition {}
-        set energy {}
-        foreach slew $slews {
-            set delay_row {}
-            set transition_row {}
-            set energy_row {}
-            foreach load $loads {
-                set result [lindex $results $index]
-                lappend delay_row [dict get $result delay]
-                lappend transition_row [dict get $result transition]
-                lappend energy_row [dict get $result energy]
-                incr index
-            }
-            lappend delay $delay_row
-            lappend transition $transition_row
-            lappend energy $energy_row
-        }
-        dict set arc delay $delay
-        dict set arc transition $transition
-        dict set arc energy $energy
-        lappend timed $arc
     }
 
     set setups [setups context $timed]
@@ -555,20 +589,6 @@ proc char::static_arcs {description} {
     return $arcs
 }
 
-# Slowest state of each output edge, from toggle runs of the states in order.
-# A non-unate arc can take its rise and its fall from different states.
-proc char::static_choice {states results} {
-    if {[llength $states] != [llength $results]} {
-        error "[llength $results] results for [llength $states] side states"
-    }
-    set choice [dict create]
-    foreach edge {rise fall} {
-        set delays [lmap result $results {dict get $result ${edge}_delay}]
-        dict set choice $edge [lindex $states [slowest $delays]]
-    }
-    return $choice
-}
-
 # states of an input's charge: those in which it moves an output
 proc char::static_capacitance_states {description pin} {
     set states {}
@@ -588,19 +608,23 @@ proc char::static_capacitance_states {description pin} {
 proc char::static_cell {context} {
     variable slews
     variable loads
-    variable middle
     set description [dict get $context description]
-    set slew [lindex $slews $middle]
-    set load [lindex $loads $middle]
 
-    # side states at the middle point, capacitance and leakage
+    # every arc in every side state at every point
     set arcs [static_arcs $description]
     set runs {}
     foreach arc $arcs {
         foreach state [dict get $arc states] {
-            lappend runs [toggle_run $description [dict get $arc output] [dict get $arc related] $state $slew $load]
+            foreach slew $slews {
+                foreach load $loads {
+                    lappend runs [toggle_run $description [dict get $arc output] [dict get $arc related] $state $slew $load]
+                }
+            }
         }
     }
+    set table_runs [llength $runs]
+
+    # capacitance and leakage
     set capacitance_pins {}
     foreach pin [cell::input_pins $description] {
         foreach state [static_capacitance_states $description $pin] {
@@ -614,13 +638,20 @@ proc char::static_cell {context} {
     }
     set results [simulate $context $runs]
 
+    # rise and fall each from the slowest state at every point, so a
+    # non-unate arc can take them from different states
     set index 0
-    set chosen {}
+    set timed {}
     foreach arc $arcs {
-        set count [llength [dict get $arc states]]
-        dict set arc choice [static_choice [dict get $arc states] [lrange $results $index [expr {$index + $count - 1}]]]
-        lappend chosen $arc
-        incr index $count
+        set grids {}
+        foreach state [dict get $arc states] {
+            lappend grids [lrange $results $index [expr {$index + [llength $slews] * [llength $loads] - 1}]]
+            incr index [expr {[llength $slews] * [llength $loads]}]
+        }
+        foreach edge {rise fall} {
+            dict set arc $edge [worst_tables [dict get $arc states] $grids ${edge}_]
+        }
+        lappend timed $arc
     }
     set pins [dict create]
     foreach pin $capacitance_pins {
@@ -631,47 +662,6 @@ proc char::static_cell {context} {
     foreach state $leakage_states {
         lappend leakage [list $state [dict get [lindex $results $index] leakage]]
         incr index
-    }
-
-    # tables, one set of runs per arc and chosen state
-    set runs {}
-    set blocks [dict create]
-    foreach arc $chosen {
-        foreach edge {rise fall} {
-            set state [dict get $arc choice $edge]
-            set key [list [dict get $arc output] [dict get $arc related] $state]
-            if {[dict exists $blocks $key]} continue
-            dict set blocks $key [llength $runs]
-            foreach slew $slews {
-                foreach load $loads {
-                    lappend runs [toggle_run $description [dict get $arc output] [dict get $arc related] $state $slew $load]
-                }
-            }
-        }
-    }
-    set results [simulate $context $runs]
-    set timed {}
-    foreach arc $chosen {
-        foreach edge {rise fall} {
-            set state [dict get $arc choice $edge]
-            set first [dict get $blocks [list [dict get $arc output] [dict get $arc related] $state]]
-            set tables [dict create state $state]
-            foreach kind {delay transition energy} {
-                set table {}
-                set index $first
-                foreach slew $slews {
-                    set row {}
-                    foreach load $loads {
-                        lappend row [dict get [lindex $results $index] ${edge}_$kind]
-                        incr index
-                    }
-                    lappend table $row
-                }
-                dict set tables $kind $table
-            }
-            dict set arc $edge $tables
-        }
-        lappend timed $arc
     }
 
     set pin_results [dict create]
@@ -687,8 +677,8 @@ proc char::static_cell {context} {
 
 # Setup of each data rail to each evaluate pin whose outputs read it: the
 # offset at which the evaluate delay is pushed out by the set share. The
-# state is that of the slowest data arc of the pin; of the outputs, the one
-# with the longest setup at the middle point sets the table.
+# state is the one in which the data arc of the pin is slowest at the middle
+# point; of the outputs, the one with the longest setup there sets the table.
 proc char::setups {contextName arcs} {
     upvar 1 $contextName context
     variable slews

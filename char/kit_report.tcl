@@ -43,19 +43,17 @@ proc kit_report::precharge_figures {context} {
     variable load
     set description [dict get $context description]
     set runs {}
-    set kinds {}
     foreach output [cell::output_pins $description] {
         foreach state [cell::clock_side_states $description $output] {
-            lappend runs [char::evaluate_run $description $output $state $slew $load] \
-                [char::precharge_run $description $output $state $slew $load]
-            lappend kinds evaluate reset
+            lappend runs [char::precharge_run $description $output $state $slew $load]
         }
     }
     set operations [char::operation_runs $description $load]
     set results [char::simulate $context [concat $runs $operations]]
     set delays [dict create evaluate {} reset {}]
-    foreach kind $kinds result [lrange $results 0 [llength $runs]-1] {
-        dict lappend delays $kind [dict get $result delay]
+    foreach result [lrange $results 0 [llength $runs]-1] {
+        dict lappend delays evaluate [dict get $result rise delay]
+        dict lappend delays reset [dict get $result fall delay]
     }
     set energies [lmap result [lrange $results [llength $runs] end] {dict get $result energy}]
     dict create kind precharge evaluate [greatest [dict get $delays evaluate]] \

@@ -2,7 +2,7 @@
 
 namespace eval suites {
     # the suites that simulate, longest first, so that the workers finish together
-    variable slow {char energy_hand chain captable energy hold magic_load}
+    variable slow {char energy_hand char_tables chain captable energy hold magic_load}
     variable running 0
     variable queue {}
     variable results [dict create]

@@ -146,10 +146,10 @@ proc corner_misses {corner_name} {
     return $misses
 }
 
-test ci-arcs-tt {CI data arcs of the carry at the corners of the tt tables} -constraints knownMiss -body {
+test ci-arcs-tt {CI data arcs of the carry at the corners of the tt tables} -body {
     corner_misses tt_025C_1v80
 } -result {}
-test ci-arcs-ss {CI data arcs of the carry at the corners of the ss 125 C tables} -constraints knownMiss -body {
+test ci-arcs-ss {CI data arcs of the carry at the corners of the ss 125 C tables} -body {
     corner_misses ss_125C_1v80
 } -result {}
 

@@ -26,9 +26,21 @@ proc cell_deck {name cell load lines {corner_name tt_025C_1v80}} {
     set channel [open $path w]
     puts -nonewline $channel $text
     close $channel
-    set ::env(OMP_NUM_THREADS) 1
+    set channel [open [file join $folder .spiceinit] w]
+    puts $channel "set num_threads=1"
+    close $channel
+
+    # ngspice reads .spiceinit from the working folder and writes its model
+    # warnings there
+    set here [pwd]
+    cd $folder
+    set failed [catch {exec ngspice -b $path 2>@1} log options]
+    cd $here
+    if {$failed} {
+        return -options $options $log
+    }
     set values [dict create]
-    foreach line [split [exec ngspice -b $path 2>@1] \n] {
+    foreach line [split $log \n] {
         if {[regexp {^RESULT (\S+) (\S+)$} [string trim $line] -> key value]} {
             dict set values $key $value
         }
