@@ -75,10 +75,12 @@ or `non_unate` where the output moves both ways with the input (an XOR).
 Tables, template and limits are those of the precharge cells. An arc is run
 as one toggle, in which the input rises and falls once and the output
 follows both ways, and the output must settle before the next input edge as
-well as at the end of the run. Every arc is run in every side state at the
-middle point of the tables (100 ps, 10 fF). The state with the slowest
-output rise sets the rise tables and the state with the slowest fall sets
-the fall tables, so a non-unate arc can take the two from different states.
+well as at the end of the run. Every arc is run in every side state at
+every point of its tables. At each point the state with the slowest output
+rise gives the rise delay and transition, and the state with the slowest
+fall gives the fall delay and transition, so a non-unate arc can take the
+two from different states. The energy tables come from the states that are
+slowest at the middle point, as for the precharge cells.
 The energy of an edge is the VPWR charge from the input edge to the next
 one, less the leakage of the settled state and, for a rising output, less
 the load's CV2. An input's capacitance is the mean over the side states in
@@ -123,10 +125,9 @@ drives one evaluate line of the 4x4 block. The line is about 82 to 95 fF
 (see "Evaluate-chain bench", section "Circuit"), well past the library's
 40 fF axis. A description can therefore give a load axis of its own, such as
 `loads {0.002 0.005 0.01 0.05 0.12}`. It must have five rising points with
-10 fF in the middle, so that the side-state search and the Verilog look-up
-stay on a grid point. The cell is then run on that axis, each of its tables
-carries its own `index_1` and `index_2`, and `max_capacitance` is the last
-point. The description of `sc16_inv_2` gives that axis, so its tables and
+10 fF in the middle, so that the Verilog look-up stays on a grid point. The
+cell is then run on that axis, each of its tables carries its own `index_1`
+and `index_2`, and `max_capacitance` is the last point. The description of `sc16_inv_2` gives that axis, so its tables and
 its `max_capacitance` run to 120 fF and a full line lies inside them.
 
 While a layout is still being drawn, the characteriser can be run on a
@@ -210,14 +211,23 @@ under `build/char/CORNER/CELL/`, so the models load once per worker. The runs
 of a step are dealt out to the workers in turn, and the waves come back as
 `wrdata` files.
 
-1. Side states. Every arc is run at 100 ps and 10 fF in every side state that
-   makes it switch, with the other evaluate pin as one more side input. The
-   slowest sets the state for the whole table. Capacitance and leakage runs
-   share this step.
-2. Tables. Each arc is run at all 25 points in its chosen state.
-3. Setup. For each data rail and evaluate pin, the data-arc state of each
-   output is searched at the middle point, and the output with the longest
-   setup sets the table. Each point starts from the evaluate delay with the
+1. Tables. Every arc is run at all 25 points in every side state that makes
+   it switch, with the other evaluate pin as one more side input. At each
+   point the state with the slowest delay gives the delay, and the same run
+   gives the transition. The slowest state can change across a table (the
+   carry's data arcs from CI at ss 125 C are slowest with A and B unequal at
+   10 fF and with A and B equal at 40 fF), so no single state serves a whole
+   table. The energy table is that of the state that is slowest at the
+   middle point. The states' energies differ by up to eight times, because
+   a data rail that completes the inputs fires the sum as well as the carry
+   when both evaluate pins are high, and a table that jumped between them
+   wherever the slowest state changes would describe no real operation. The
+   evaluate pin rises and falls once in each run of an evaluate arc, with
+   the table's transition both ways, so that run also gives the precharge
+   reset. Capacitance and leakage runs share this step.
+2. Setup. For each data rail and evaluate pin, each output takes the state
+   in which its data arc is slowest at the middle point, and the output with
+   the longest setup there sets the table. Each point starts from the evaluate delay with the
    data 1.5 ns early and the data-arc delay, then takes secant steps until
    the delay is within 0.5 ps of the target or the target is bracketed within
    0.5 ps, eight steps at most. A point that is not found stops the run.
@@ -249,6 +259,17 @@ pushed out by 8 to 12 %. The energy check compares each pin's evaluate and
 precharge energy but not the energy of the data arcs, so the same file
 compares the energy of A_T to CO_T at 100 ps and 10 fF with a second
 simulation in the slowest state, within 15 %.
+
+The arcs check judges each table at one grid point. `tests/char_tables.test`
+runs the carry's data arcs from CI_T and CI_F at the four corners of the tt
+and ss 125 C tables, each in all six of its side states, in a deck of its
+own (its own time step, ngspice's `meas`, one ngspice session per corner).
+The slowest state's delay and rise transition must agree with the committed
+Liberty within 5 % or 2 ps. These arcs were chosen because their slowest
+state changes across the table. On the Liberty written with one state per
+table, chosen at the middle point, the test failed on the rise transition
+at 2 fF at tt (118.8 ps simulated against 135.0 ps) and at 40 fF at ss
+125 C (502.2 ps against 474.8 ps).
 
 ## Results
 
@@ -283,3 +304,21 @@ run once on those files, through a copy of the configuration that names
 passed 49 of 49 items, liberty 85 of 85 and arcs 408 of 408 for the five
 cells, and the arcs check noted the setups of both precharge cells as not
 simulated. The whole sign-off was not run.
+
+With every side state run at every point of the tables (commit c85960c),
+the characterisation of `sc16_dpfa_1` makes 3200 table runs a corner, 800
+runs of the evaluate pins, each of which gives an evaluate arc and a
+precharge reset, and 2400 data runs, where the state search at the middle
+point and the tables made 960 before. `tclsh char/char.tcl` with two
+workers per corner, the three corners side by side on six cores of an
+eight-core machine, took 562, 542 and 607 s for the adder at tt, ss 125 C
+and ff 125 C, and 625, 605 and 670 s for all five cells. Against the
+Liberty it replaced, every table agrees at the middle point (one value of
+462 differs, by 1 in its sixth digit), so the Verilog models and the
+datasheet delays, which are read there, did not change. Off the middle
+point the rise transitions of the carry's data arcs from CI moved by up to
+12.7 % (tt), 10.7 % (ss 125 C) and 10.0 % (ff 125 C), their delays by up to
+3.5 %, and the evaluate arcs' rise transitions by up to 4.4 %. On those
+files `signoff run signoff/sc16.toml --only logic,liberty,arcs,rebuilt`
+passed logic in 49 of 49 items, liberty in 85 of 85, arcs in 414 of 414
+and rebuilt in 19 of 19.
