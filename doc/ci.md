@@ -37,6 +37,7 @@ cores used `taskset -c 0,1`.
 | the same, with a fault run on three other cores | 2 | 1 | 1086 | 498 | 658 | 462 | 1735 | 4440 |
 | sc16_dpand2_1 and sc16_inv_2 added, 2141ace, `.ci/run`, beside a second `.ci/run` on cores 2 and 3 | 2 | 1 | 1052 | 577 | 364 | 287 | 2430 | 4711 |
 | the same cells, 6d63ac8, `.ci/run` on cores 2 and 3, beside the run above | 2 | 0 | 1077 | 527 | 331 | 311 | 2489 | 4735 |
+| every side state at every table point, 620ee36, `.ci/run`, alone on the machine | 2 | 1 | 1950 | 370 | 263 | 244 | 1804 | 4632 |
 
 The runs of b128737 had no stage timer, so its stages were run by hand
 (`make all`, `make unit`, `make chain` and `make signoff`, one after the
@@ -81,13 +82,24 @@ fault runs that bench again at every corner. The build grew by 97 s (the
 characterisation of the two cells) and the unit stage by 129 s (the dual-rail
 zero test and the new cases of the benches and the characteriser).
 
+With every side state run at every point of the tables (620ee36), the
+characterisation of `sc16_dpfa_1` takes 507, 564 and 646 s at tt, ss 125 C
+and ff 125 C on two workers, and the build grew by about 900 s to 1950 s.
+The new corner test of the carry's data arcs (`char_tables`, 97 s) runs in
+the unit stage. The run went alone on cores 0 and 1, where the two
+runs above had a second run beside them, so its unit stage (370 s) and its
+sign-off (1804 s, of which spec 730 s and faults 1072 s) were shorter, and
+the total, 77.2 minutes, is about the same as theirs. Apart from that
+test, the other stages run the same work as before, so the 900 s of the
+build is the cost of the change.
+
 ## Where the time goes
 
 On two cores the sign-off takes about half of the run. Inside it the energy
 bench is the longest single job: about 200 s at tt and at ss 125 C and, with
 the long cycle, 492 s at ff 125 C on Sparse and 285 s on KLU in two runs of
 `signoff sim` beside other jobs (`doc/energy_bench.md`, Run time). The extra-met1 fault runs the same bench
-again at every corner. The characterisation of sc16_dpfa_1 takes about 240 s
+again at every corner. The characterisation of sc16_dpfa_1 takes 507 to 646 s
 a corner on two workers, nearly all of the build stage.
 
 ## Budget
@@ -97,14 +109,14 @@ still to come, from the present costs of like parts:
 
 | part | minutes on two cores | from |
 |---|---|---|
-| the library as it stands (five cells, benches, routing probe, four faults) | 78.5 | the run of 2141ace above, on two cores beside another run |
+| the library as it stands (five cells, benches, routing probe, four faults) | 77.2 | the run of 620ee36 above, alone on two cores |
 | the 4x4 block flow, its routed check and the Icarus test | 9 | the probe's pin access of 6.5 minutes, which the block shares; DRC and LVS of the block |
 | block timing bench at tt and ss 125 C and the shorted-stage fault | 12 | 6 CPU-minutes a corner (the plan's budget), twice for the fault |
 | step 6 cells and the second block | 8 | five small cells and one precharge cell like sc16_dpand2_1 |
-| total | 107.5 | |
+| total | 106.2 | |
 
-The library as it stands already ends 18.5 minutes past the 60 on two
-cores, and the plan about 47 minutes past. The two new cells cost 12.5
+The library as it stands already ends 17.2 minutes past the 60 on two
+cores, and the plan about 46 minutes past. The two new cells cost 12.5
 minutes where 6 were planned, because the energy bench now carries both
 cells in every run, also in the extra-met1 fault. So the plan does not fit. The largest single item left is the block timing bench with
 its fault. Where the budget is short, the places to look are the fault
