@@ -269,7 +269,7 @@ proc char::measure {context run waves} {
             if {abs($settled - ($direction eq "rise" ? $vdd : 0.0)) > 0.1 * $vdd} {
                 error "[dict get $measure output] ends at [format %.3f $settled] V"
             }
-            set leakage [expr {[spice::integral $times $power_current [expr {$end - 0.2e-9}] $end] / 0.2e-9}]
+            set leakage [spice::tail_mean $times $power_current 0.2e-9 $end]
             set charge [expr {[spice::integral $times $power_current $edge $end] - $leakage * ($end - $edge)}]
             set energy [expr {$charge * $vdd}]
             if {$direction eq "rise"} {
@@ -309,7 +309,7 @@ proc char::measure {context run waves} {
                 set t_last [spice::cross $times $output [expr {$last * $vdd}] $output_direction $time]
 
                 # leakage of the settled state, over the end of the window
-                set leakage [expr {[spice::integral $times $power_current [expr {$until - 0.2e-9}] $until] / 0.2e-9}]
+                set leakage [spice::tail_mean $times $power_current 0.2e-9 $until]
                 set charge [expr {[spice::integral $times $power_current $time $until] - $leakage * ($until - $time)}]
                 set energy [expr {$charge * $vdd}]
                 if {$output_direction eq "rise"} {

@@ -254,8 +254,10 @@ proc spice::integral {times values from to} {
     return $total
 }
 
-# mean of a wave over the last part of the run
-proc spice::tail_mean {times values length} {
-    set end [lindex $times end]
+# mean of a wave over the part of the run that ends at a time, else at its end
+proc spice::tail_mean {times values length {end ""}} {
+    if {$end eq ""} {
+        set end [lindex $times end]
+    }
     expr {[integral $times $values [expr {$end - $length}] $end] / $length}
 }
