@@ -38,6 +38,7 @@ cores used `taskset -c 0,1`.
 | sc16_dpand2_1 and sc16_inv_2 added, 2141ace, `.ci/run`, beside a second `.ci/run` on cores 2 and 3 | 2 | 1 | 1052 | 577 | 364 | 287 | 2430 | 4711 |
 | the same cells, 6d63ac8, `.ci/run` on cores 2 and 3, beside the run above | 2 | 0 | 1077 | 527 | 331 | 311 | 2489 | 4735 |
 | every side state at every table point, 620ee36, `.ci/run`, alone on the machine | 2 | 1 | 1950 | 370 | 263 | 244 | 1804 | 4632 |
+| the same, 392f0ef (leakage window through `spice::tail_mean`, the same Liberty byte for byte), `.ci/run`, alone on the machine | 2 | 0 | 1528 | 277 | 267 | 244 | 1425 | 3741 |
 
 The runs of b128737 had no stage timer, so its stages were run by hand
 (`make all`, `make unit`, `make chain` and `make signoff`, one after the
@@ -93,6 +94,12 @@ the total, 77.2 minutes, is about the same as theirs. Apart from that
 test, the other stages run the same work as before, so the 900 s of the
 build is the cost of the change.
 
+A second run of the same work (392f0ef) took 62.4 minutes, with the
+adder's characterisation at 443, 419 and 477 s a corner and a sign-off of
+1425 s (spec 562 s, faults 861 s). Nothing else ran on the machine during
+either run, so two runs of like work on two cores differ by about 15
+minutes here, and a single run is a rough figure of the split.
+
 ## Where the time goes
 
 On two cores the sign-off takes about half of the run. Inside it the energy
@@ -109,7 +116,7 @@ still to come, from the present costs of like parts:
 
 | part | minutes on two cores | from |
 |---|---|---|
-| the library as it stands (five cells, benches, routing probe, four faults) | 77.2 | the run of 620ee36 above, alone on two cores |
+| the library as it stands (five cells, benches, routing probe, four faults) | 77.2 | the longer of the two runs of 620ee36 and 392f0ef above, alone on two cores |
 | the 4x4 block flow, its routed check and the Icarus test | 9 | the probe's pin access of 6.5 minutes, which the block shares; DRC and LVS of the block |
 | block timing bench at tt and ss 125 C and the shorted-stage fault | 12 | 6 CPU-minutes a corner (the plan's budget), twice for the fault |
 | step 6 cells and the second block | 8 | five small cells and one precharge cell like sc16_dpand2_1 |
