@@ -96,7 +96,7 @@ build is the cost of the change.
 
 A second run of the same work (392f0ef) took 62.4 minutes, with the
 adder's characterisation at 443, 419 and 477 s a corner and a sign-off of
-1425 s (spec 562 s, faults 861 s). Nothing else ran on the machine during
+1425 s (spec 562 s, faults 861 s). No other simulation ran on the machine during
 either run, so two runs of like work on two cores differ by about 15
 minutes here, and a single run is a rough figure of the split.
 
