@@ -129,7 +129,7 @@ proc datasheet::main {argv} {
 
     set lines [list "# $cell" "" \
         "<!-- written by char/datasheet.tcl at commit $commit; do not edit -->" "" \
-        "$cell is a dual-rail precharge full adder. Its carry pair is evaluated by EC and its sum pair by ES. While an evaluate pin is low, both rails of its output pair are low (the spacer). After the evaluate pin rises, exactly one rail of the pair rises once every input pair has left the spacer, and it stays high until the evaluate pin falls, even if the inputs return to the spacer first." "" \
+        "$cell is a dual-rail precharge full adder. Its carry pair is evaluated by EC and its sum pair by ES. While an evaluate pin is low, both rails of its output pair are low (the spacer). After the evaluate pin rises, exactly one rail of the pair rises once every input pair has left the spacer, and it stays high until the evaluate pin falls, even if the inputs return to the spacer first, as they do while the precharge ripples down the chain. The discharged dynamic node behind the rail then floats, so the rail holds for a short time only, not over a long evaluate phase at high temperature." "" \
         "| pin | direction | function |" "|---|---|---|" \
         "| A_T A_F, B_T B_F, CI_T CI_F | input | operand pairs, rails low in precharge |" \
         "| EC | input, clock | evaluates the carry pair, precharges it while low |" \
@@ -138,7 +138,8 @@ proc datasheet::main {argv} {
         "| S_T S_F | output | sum, A xor B xor CI |" \
         "| VPWR VGND VPB VNB | supply | |" "" \
         "## Figures" "" \
-        "Delays are at 10 fF on every output with a 100 ps input slew (20 to 80 %), timed at 50 %, and are the slowest side state of each kind of arc. The delays of $cell are read from the committed Liberty (lib/, char/char.tcl on the extracted netlist). Those of $kit come from ngspice runs of its extraction by signoff extract, made by char/datasheet.tcl. Energies and the balance figures come from the energy bench ($run) on both extractions, on the 4 ns cycle over the 64 ordered transitions." "" \
+        "Delays are at 10 fF on every output with a 100 ps input slew (20 to 80 %), timed at 50 %, and are the slowest side state of each kind of arc. The delays of $cell are read from the committed Liberty (lib/, char/char.tcl on the extracted netlist). Those of $kit come from ngspice runs of its extraction by signoff extract, made by char/datasheet.tcl." "" \
+        "Energies and the balance figures come from the energy bench ($run) on both extractions, over the 64 ordered transitions on a 4 ns cycle. A cycle runs from one falling evaluate edge to the next, so it holds the precharge after the word before and the evaluation of this one, with 10 fF on every output, ES 0.6 ns after EC and the inputs back at the spacer 0.2 ns after the evaluate pins fall. The data are valid 0.6 ns before EC, or one pair 150 ps after EC in a late order, and NED and NSD are those of the worst of the four orders. They depend on this window and timing. Counted over one word's evaluation and its own precharge, NSD comes out higher, and with the inputs at the spacer before the evaluate pins fall and the data later, both do." "" \
         "| figure | tt 25 C | ss 125 C | ff 125 C |" "|---|---|---|---|" \
         [row "$cell EC rise to carry rail (ps)" [dict get $rows evaluate_carry] %.0f] \
         [row "$cell last data rail to carry rail (ps)" [dict get $rows data_carry] %.0f] \

@@ -310,6 +310,12 @@ and hand calculation.
      - Energy bench at ff, 125 C: the 1 us cycle gives NED 0.63 to 0.65 %
        and NSD 0.20 to 0.21 % on 1186 to 1190 fJ per cycle, below the 4 ns
        figures (2.46 %, 0.62 %).
+   * - E6
+     - NED and NSD were given without their window and timing, and a risen
+       rail as held for any time with its inputs at the spacer.
+     - minor
+     - The datasheet and the cell page state both limits.
+     - Documents only, no test.
 
 Fault draw
 ----------

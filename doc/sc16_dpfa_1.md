@@ -23,8 +23,11 @@ before every input pair it reads has left the spacer. Once a rail has risen,
 it stays high until its own evaluate pin falls, even when the inputs return
 to the spacer first, as they do in the block while the precharge ripples down
 the chain. The Liberty and Verilog models follow this
-(`doc/characterisation.md`), and the datasheet is
-`doc/sc16_dpfa_1_datasheet.md`.
+(`doc/characterisation.md`). With the inputs at the spacer the discharged
+dynamic node behind the rail floats, because the half keeper holds only a
+node that stays high, so the rail holds for a short time only, not over a
+long evaluate phase at high temperature. The models do not show that limit.
+The datasheet is `doc/sc16_dpfa_1_datasheet.md`.
 
 ## Pins
 
@@ -147,7 +150,15 @@ misses the 50 um2 stretch bound of the specification (row `dpfa_area`).
 The energy bench of the sign-off (`doc/energy_bench.md`) runs the extracted
 cell through all 64 ordered input transitions at every corner, in four data
 orders, with identical inverters on every input rail, beside
-`sky130_fd_sc_hd__fa_1` extracted by the same command. The figures below are
+`sky130_fd_sc_hd__fa_1` extracted by the same command. A cycle runs from one
+falling evaluate edge to the next, so it holds the precharge after the word
+before and the evaluation of this one, with 10 fF on every output, ES 0.6 ns
+after EC and the inputs back at the spacer 0.2 ns after the evaluate pins
+fall. The data are valid 0.6 ns before EC, or one pair 150 ps after EC in a
+late order. NED and NSD depend on this window and timing. Counted over one
+word's evaluation and its own precharge, NSD comes out higher, and with the
+inputs at the spacer before the evaluate pins fall and the data later, both
+do. The figures below are
 from the sign-off run of this layout (commit 59f1e24, checks but the faults,
 on an eight-core machine). The rows `dpfa_ned`, `dpfa_nsd`,
 `dpfa_ned_vs_fa1` and `dpfa_nsd_vs_fa1` hold, and `dpfa_input_spread`
