@@ -1,8 +1,8 @@
 # sc16_dpfa_1
 
-<!-- written by char/datasheet.tcl at commit 59f1e24; do not edit -->
+<!-- written by char/datasheet.tcl at commit 9ac5392; do not edit -->
 
-sc16_dpfa_1 is a dual-rail precharge full adder. Its carry pair is evaluated by EC and its sum pair by ES. While an evaluate pin is low, both rails of its output pair are low (the spacer). After the evaluate pin rises, exactly one rail of the pair rises once every input pair has left the spacer, and it stays high until the evaluate pin falls, even if the inputs return to the spacer first.
+sc16_dpfa_1 is a dual-rail precharge full adder. Its carry pair is evaluated by EC and its sum pair by ES. While an evaluate pin is low, both rails of its output pair are low (the spacer). After the evaluate pin rises, exactly one rail of the pair rises once every input pair has left the spacer, and it stays high until the evaluate pin falls, even if the inputs return to the spacer first, as they do while the precharge ripples down the chain. The discharged dynamic node behind the rail then floats, so the rail holds for a short time only, not over a long evaluate phase at high temperature.
 
 | pin | direction | function |
 |---|---|---|
@@ -15,7 +15,9 @@ sc16_dpfa_1 is a dual-rail precharge full adder. Its carry pair is evaluated by 
 
 ## Figures
 
-Delays are at 10 fF on every output with a 100 ps input slew (20 to 80 %), timed at 50 %, and are the slowest side state of each kind of arc. The delays of sc16_dpfa_1 are read from the committed Liberty (lib/, char/char.tcl on the extracted netlist). Those of sky130_fd_sc_hd__fa_1 come from ngspice runs of its extraction by signoff extract, made by char/datasheet.tcl. Energies and the balance figures come from the energy bench (the sign-off run of commit 59f1e24) on both extractions, on the 4 ns cycle over the 64 ordered transitions.
+Delays are at 10 fF on every output with a 100 ps input slew (20 to 80 %), timed at 50 %, and are the slowest side state of each kind of arc. The delays of sc16_dpfa_1 are read from the committed Liberty (lib/, char/char.tcl on the extracted netlist). Those of sky130_fd_sc_hd__fa_1 come from ngspice runs of its extraction by signoff extract, made by char/datasheet.tcl.
+
+Energies and the balance figures come from the energy bench (the sign-off stage of the CI run of commit 392f0ef) on both extractions, over the 64 ordered transitions on a 4 ns cycle. A cycle runs from one falling evaluate edge to the next, so it holds the precharge after the word before and the evaluation of this one, with 10 fF on every output, ES 0.6 ns after EC and the inputs back at the spacer 0.2 ns after the evaluate pins fall. The data are valid 0.6 ns before EC, or one pair 150 ps after EC in a late order, and NED and NSD are those of the worst of the four orders. They depend on this window and timing. Counted over one word's evaluation and its own precharge, NSD comes out higher, and with the inputs at the spacer before the evaluate pins fall and the data later, both do.
 
 | figure | tt 25 C | ss 125 C | ff 125 C |
 |---|---|---|---|
@@ -31,9 +33,9 @@ Delays are at 10 fF on every output with a 100 ps input slew (20 to 80 %), timed
 | sky130_fd_sc_hd__fa_1 input to SUM fall (ps) | 562 | 723 | 409 |
 | sc16_dpfa_1 energy per cycle (fJ) | 251.4 | 262.8 | 261.1 |
 | sky130_fd_sc_hd__fa_1 energy per cycle (fJ) | 33.5 | 34.3 | 35.2 |
-| sc16_dpfa_1 NED (%) | 2.52 | 2.43 | 2.46 |
+| sc16_dpfa_1 NED (%) | 2.52 | 2.43 | 2.45 |
 | sky130_fd_sc_hd__fa_1 NED (%) | 101.9 | 101.8 | 101.5 |
-| sc16_dpfa_1 NSD (%) | 0.64 | 0.63 | 0.62 |
+| sc16_dpfa_1 NSD (%) | 0.65 | 0.63 | 0.62 |
 | sky130_fd_sc_hd__fa_1 NSD (%) | 76.8 | 76.8 | 76.6 |
 
 | cell | width (um) | height (um) | area (um2) |
