@@ -39,6 +39,7 @@ cores used `taskset -c 0,1`.
 | the same cells, 6d63ac8, `.ci/run` on cores 2 and 3, beside the run above | 2 | 0 | 1077 | 527 | 331 | 311 | 2489 | 4735 |
 | every side state at every table point, 620ee36, `.ci/run`, alone on the machine | 2 | 1 | 1950 | 370 | 263 | 244 | 1804 | 4632 |
 | the same, 392f0ef (leakage window through `spice::tail_mean`, the same Liberty byte for byte), `.ci/run`, alone on the machine | 2 | 0 | 1528 | 277 | 267 | 244 | 1425 | 3741 |
+| the same work, 730131a (documents and the datasheet's text only), `.ci/run`, alone on the machine | 2 | 0 | 1788 | 394 | 327 | 281 | 2081 | 4871 |
 
 The runs of b128737 had no stage timer, so its stages were run by hand
 (`make all`, `make unit`, `make chain` and `make signoff`, one after the
@@ -96,9 +97,11 @@ build is the cost of the change.
 
 A second run of the same work (392f0ef) took 62.4 minutes, with the
 adder's characterisation at 443, 419 and 477 s a corner and a sign-off of
-1425 s (spec 562 s, faults 861 s). No other simulation ran on the machine during
-either run, so two runs of like work on two cores differ by about 15
-minutes here, and a single run is a rough figure of the split.
+1425 s (spec 562 s, faults 861 s), and a third (730131a) 81.2 minutes, with
+501, 502 and 570 s and a sign-off of 2081 s (spec 864 s, faults 1215 s). No
+other simulation ran on the machine during these runs, so runs of like work
+on two cores differ by up to 19 minutes here, and a single run is a rough
+figure of the split.
 
 ## Where the time goes
 
@@ -116,14 +119,14 @@ still to come, from the present costs of like parts:
 
 | part | minutes on two cores | from |
 |---|---|---|
-| the library as it stands (five cells, benches, routing probe, four faults) | 77.2 | the longer of the two runs of 620ee36 and 392f0ef above, alone on two cores |
+| the library as it stands (five cells, benches, routing probe, four faults) | 81.2 | the longest of the runs of 620ee36, 392f0ef and 730131a above, alone on two cores |
 | the 4x4 block flow, its routed check and the Icarus test | 9 | the probe's pin access of 6.5 minutes, which the block shares; DRC and LVS of the block |
 | block timing bench at tt and ss 125 C and the shorted-stage fault | 12 | 6 CPU-minutes a corner (the plan's budget), twice for the fault |
 | step 6 cells and the second block | 8 | five small cells and one precharge cell like sc16_dpand2_1 |
-| total | 106.2 | |
+| total | 110.2 | |
 
-The library as it stands already ends 17.2 minutes past the 60 on two
-cores, and the plan about 46 minutes past. The two new cells cost 12.5
+The library as it stands already ends 21.2 minutes past the 60 on two
+cores, and the plan about 50 minutes past. The two new cells cost 12.5
 minutes where 6 were planned, because the energy bench now carries both
 cells in every run, also in the extra-met1 fault. So the plan does not fit. The largest single item left is the block timing bench with
 its fault. Where the budget is short, the places to look are the fault
